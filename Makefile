@@ -1,0 +1,49 @@
+IVERILOG ?= iverilog
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/faitrim.toml
+
+RTL_SOURCES = rtl/faitrim_cal.sv
+COSIM_SOURCES = $(RTL_SOURCES) benches/inc/faitrim_cal_cosim.sv
+
+.PHONY: all rtl trim settle test signoff review plots clean
+
+# main job: trim search and the whole reference at the typical corner
+all: trim settle
+
+# the image that ngspice's d_cosim loads
+rtl: build/rtl/faitrim_cal.vvp
+
+build/rtl/faitrim_cal.vvp: $(COSIM_SOURCES)
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -s faitrim_cal_cosim -o $@ $(COSIM_SOURCES)
+
+trim:
+	$(SIGNOFF) sim $(CONFIG) tc --corner tt
+
+settle: rtl
+	$(SIGNOFF) sim $(CONFIG) settle --corner tt
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) signoff
+
+# every configuration, whole; the verdict is the last line
+signoff: rtl
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; grep -v '^\s*$$' signoff/pending; exit $$status
+
+# every review run at the typical corner, one after the other
+review: rtl
+	@status=0; for deck in $(wildcard benches/review/*.sp); do \
+	    $(SIGNOFF) sim $(CONFIG) review_$$(basename $$deck .sp) --corner tt || status=1; \
+	done; exit $$status
+
+# datasheet plots from the last signoff run
+plots:
+	$(PYTHON) -m faitrim.plots
+
+clean:
+	rm -rf build/rtl build/signoff

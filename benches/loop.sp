@@ -1,0 +1,36 @@
+loop: loop gain of the reference, opened at the divider top with 5 pF on VREF
+.include inc/codes.inc
+.include inc/closed.inc
+
+vdda vdda 0 dc {vdd}
+vddd vddd 0 dc {vddd}
+xdut vdda vddd 0 vref vsense
++ k0_0 k0_1 k0_2 k0_3 k0_4 k0_5 k1_0 k1_1 k1_2 k1_3 k1_4 k2_0 k2_1 k2_2 k2_3 k2_4
++ cal eq lclk half dac_0 dac_1 dac_2 dac_3 dac_4 dac_5 comp trip aok faitrim_analog
+cload vref 0 5p
+
+* The inductor closes the loop for the operating point and opens it for AC, where the
+* capacitor injects the test signal into the divider top.
+lbreak vref vsense 1e9
+cinject inject vsense 1
+vinject inject 0 dc 0 ac 1
+
+.control
+* Sparse 1.3: with KLU the operating point stops at the unbiased dummy npn units
+option sparse
+ac dec 40 1 100meg
+let loopgain = -v(vref)/v(vsense)
+let gain_db = db(loopgain)
+let phase_deg = cph(loopgain)*180/pi
+meas ac dc_gain_db find gain_db at=1
+meas ac ugf_hz when gain_db=0 cross=1
+meas ac phase_ugf find phase_deg at=ugf_hz
+let lg_real = real(loopgain)
+meas ac loop_dc_real find lg_real at=1
+let pm = 180 + phase_ugf
+echo "pm_deg = $&pm"
+let ugf_mhz = ugf_hz/1e6
+echo "ugf_mhz = $&ugf_mhz"
+echo "loop_dc_gain_db = $&dc_gain_db"
+.endc
+.end

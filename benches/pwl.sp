@@ -1,0 +1,122 @@
+pwl: slope added at VREF by each PWL cell, at the lowest and highest K code, with the real core loop
+* The threshold pin of each cell reaches its divider tap through a 1 Ohm bench resistor, and a
+* cell is turned off by raising that resistor to 1 TOhm and tying the pin to VDDA through 1 Ohm.
+* The difference of VREF between the sweeps is the cell's own contribution. The temperature sweeps
+* are .dc temp sweeps inside this deck.
+
+xbias vdda 0 vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias
+xcore vdda 0 vref vb a vt1 vt2 cp cn icore lo lo lo lo lo hi hi hi hi hi hi lo bgcore
+xpwl1 vdda 0 a vt1pin ipwl1 ks ks ks ks ks ksb ksb ksb ksb ksb pwl
+xpwl2 vdda 0 a vt2pin ipwl2 ks ks ks ks ks ksb ksb ksb ksb ksb pwl
+xota vdda 0 cp cn vref y x iota iflat lo hi lo lo lo lo lo hi lo hi hi hi hi hi lo hi ota
+xwa a 0 cparasitic c=30f
+cload vref 0 5p
+* latch watchdog current, which the latch opens after calibration
+rilatch ilatch 0 1meg
+
+rsel1 vt1 vt1pin 1
+roff1 vdda vt1pin 1e12
+rsel2 vt2 vt2pin 1
+roff2 vdda vt2pin 1e12
+
+vsupply vdda 0 dc {vdd}
+vdigital vddd 0 dc {vddd}
+
+* static pins through 1 kOhm: K0 at 32, DAC at mid code with half low, loop closed
+vhigh high 0 dc {vdd}
+rhigh high hi 1k
+rlow lo 0 1k
+vbit bit 0 dc 0
+vbitb bitb 0 dc {vdd}
+rbit bit ks 1k
+rbitb bitb ksb 1k
+
+.nodeset v(vref)=1.2 v(vb)=1.03
+
+.control
+let first = 1
+* Figures are kept in shell variables because each sweep opens a new plot.
+foreach setting min max
+  dc temp -40 125 5
+  let both = v(vref)
+  set bothplot = $curplot
+  let supply = v(vdda)[0]
+  set supply = $&supply
+  let vref_27c = both[13] + 0.4*(both[14] - both[13])
+  set vref_27c = $&vref_27c
+  * knees, where node A crosses each threshold with both cells on
+  let excess1 = v(a) - v(vt1)
+  let excess2 = v(a) - v(vt2)
+  let k = 0
+  let t1 = 0
+  let t2 = 0
+  while k < 33
+    if excess1[k] < 0 & excess1[k+1] >= 0
+      let t1 = -40 + 5*k - 5*excess1[k]/(excess1[k+1] - excess1[k])
+    end
+    if excess2[k] < 0 & excess2[k+1] >= 0
+      let t2 = -40 + 5*k - 5*excess2[k]/(excess2[k+1] - excess2[k])
+    end
+    let k = k + 1
+  end
+  * a knee that is never crossed stops the run on purpose with an unknown vector
+  if t1 = 0
+    let t1 = knee1_not_crossed
+  end
+  if t2 = 0
+    let t2 = knee2_not_crossed
+  end
+  set t1 = $&t1
+  set t2 = $&t2
+
+  * cell 1 off, index 0 is -40 C, 8 is 0 C, 14 is 30 C, 23 is 75 C and 33 is 125 C
+  alter rsel1 = 1e12
+  alter roff1 = 1
+  dc temp -40 125 5
+  let added1 = {$bothplot}.both - v(vref)
+  let s1 = (added1[33] - added1[14])/95*1e6
+  let s1_low = (added1[23] - added1[14])/45*1e6
+  let s1_high = (added1[33] - added1[23])/50*1e6
+  let lin1 = (s1_high/s1_low - 1)*100
+  let below1 = vecmax(abs(added1[0,8]))*1e6
+  set s1 = $&s1
+  set lin1 = $&lin1
+  set below1 = $&below1
+  alter rsel1 = 1
+  alter roff1 = 1e12
+
+  * cell 2 off, index 18 is 50 C, 25 is 85 C and 29 is 105 C
+  alter rsel2 = 1e12
+  alter roff2 = 1
+  dc temp -40 125 5
+  let added2 = {$bothplot}.both - v(vref)
+  let s2 = (added2[33] - added2[25])/40*1e6
+  let s2_low = (added2[29] - added2[25])/20*1e6
+  let s2_high = (added2[33] - added2[29])/20*1e6
+  let lin2 = (s2_high/s2_low - 1)*100
+  let below2 = vecmax(abs(added2[0,18]))*1e6
+  set s2 = $&s2
+  set lin2 = $&lin2
+  set below2 = $&below2
+  alter rsel2 = 1
+  alter roff2 = 1e12
+
+  if first = 1
+    echo "t1_c = $t1"
+    echo "t2_c = $t2"
+    echo "vref_27c_v = $vref_27c"
+  end
+  echo "slope1_{$setting}_uvk = $s1"
+  echo "slope2_{$setting}_uvk = $s2"
+  echo "lin1_{$setting}_pct = $lin1"
+  echo "lin2_{$setting}_pct = $lin2"
+  echo "below1_{$setting}_uv = $below1"
+  echo "below2_{$setting}_uv = $below2"
+
+  * all K bits high for the second pass, without a reset so that it starts from the last solution
+  alter vbit dc = $supply
+  alter vbitb dc = 0
+  let first = 0
+end
+.endc
+.end

@@ -1,0 +1,24 @@
+startup: whole reference from a 0 V supply, calibration clock idle, RST_N high from the start
+.include inc/fsm.inc
+.include inc/faitrim.inc
+.include inc/codes.inc
+.param ramp=1u
+
+* both supplies ramp together and RST_N follows VDDD
+vdda vdda 0 pwl(0 0 {ramp} {vdd})
+vddd vddd_src 0 pwl(0 0 {ramp} {vddd})
+rvddd vddd_src vddd 1
+rrst vddd rst_n 1k
+rclk clk 0 1k
+xclkwire clk 0 cparasitic c=10f
+
+xdut vdda vddd 0 vref clk rst_n ready
++ k0_0 k0_1 k0_2 k0_3 k0_4 k0_5 k1_0 k1_1 k1_2 k1_3 k1_4 k2_0 k2_1 k2_2 k2_3 k2_4
++ faitrim
+cload vref 0 5p
+
+.save v(vref) v(ready)
+.tran 20n {ramp+40u} 0 50n
+.meas tran vref_v avg v(vref) from={ramp+35u} to={ramp+40u}
+.meas tran ready_v find v(ready) at={ramp+40u}
+.end

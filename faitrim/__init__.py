@@ -1,0 +1,1 @@
+"""faitrim: trim search, measurements and behavioural model of the faitrim bandgap reference."""

@@ -1,0 +1,108 @@
+"""tc bench: the three-temperature trim search, then VREF from -40 to 125 C at the chosen codes."""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+from . import decks, design, trim
+from .measure import box_tc_ppm, largest
+from .ngspice import Bench, SimulationError
+
+
+SETTLED = (18e-6, 20e-6)
+RAMPS = ("1u", "3u")
+# A ramp that stalls in the HBT model ends its transient early with this message.
+STALL = r"timestep too small|simulation\(s\) aborted|transient op failed|operating point could not"
+
+
+def settled_points(bench, name, points):
+    """VREF and the npn nodes, settled after a supply ramp, for each (label, codes, temperature).
+
+    A cold DC operating point of the whole cell fails in gmin and source stepping, while the
+    circuit starts cleanly from a ramp, so every point is a short power-up transient. A point
+    whose ramp stalls is run again once with a slower ramp.
+    """
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    nodes = {"vref": "vref"}
+    for device, (collector, emitter) in decks.VCE_PROBES.items():
+        nodes[f"{device}c"] = collector
+        nodes[f"{device}e"] = emitter
+    start, stop = SETTLED
+    results, todo, retried = {}, list(points), 0
+    for attempt, ramp in enumerate(RAMPS):
+        control = ["save " + " ".join(f"v({node})" for node in nodes.values())]
+        for label, codes, temp in todo:
+            control += [f"alterparam ramp_time={ramp}", "reset", f"option temp={temp}",
+                        decks.alter_codes(codes, vddd), f"tran 20n {stop} 0 100n"]
+            control += [f"meas tran {label}_{key} avg v({node}) from={start} to={stop}" for key, node in nodes.items()]
+            control.append("destroy all")
+        body = "\n".join([decks.analog_dc(todo[0][1]), ".control", *control, ".endc"])
+        text, values = bench.run(f"{name}_{attempt}", body, minutes=30, tolerate=(STALL, r"measure"))
+        failed = []
+        for label, codes, temp in todo:
+            window = re.search(rf"(?m)^{label}_vref\s*=\s*\S+\s+from=\s*(\S+)\s+to=\s*(\S+)", text)
+            if not window or float(window[2]) < stop * 0.999:
+                failed.append((label, codes, temp))
+                continue
+            result = {"vref": values[f"{label}_vref"]}
+            for device in decks.VCE_PROBES:
+                result[f"vce_{device}"] = values[f"{label}_{device}c"] - values[f"{label}_{device}e"]
+            results[label] = result
+        todo = failed
+        retried += len(failed) if attempt + 1 < len(RAMPS) else 0
+        if not todo:
+            break
+    if todo:
+        raise SimulationError(f"{name}: the ramp stalled at every try for {', '.join(label for label, _, _ in todo)}")
+    return results, retried
+
+
+def trim_readings(bench):
+    """VREF at the three trim temperatures for the start codes and one step of each code."""
+    points = [(f"r{index}_{point}", codes, temp) for index, codes in enumerate(trim.code_sets())
+              for point, temp in enumerate(design.T_TRIM)]
+    results, retried = settled_points(bench, "trim", points)
+    print(f"trim_retried_points = {retried}")
+    readings = [[results[f"r{index}_{point}"]["vref"] for point in range(3)] for index in range(4)]
+    return np.array(design.T_TRIM), np.array(readings)
+
+
+def search(bench):
+    temps, readings = trim_readings(bench)
+    model = trim.fit(temps, readings)
+    codes, spread = trim.choose(model)
+    return codes, spread, model
+
+
+def sweep(bench, codes):
+    """VREF and every npn's Vce from -40 to 125 C in 5 K steps."""
+    low, high = design.T_RANGE
+    temps = np.arange(low, high + 0.1, 5.0)
+    points = [(f"t{index}", codes, temp) for index, temp in enumerate(temps)]
+    results, retried = settled_points(bench, "sweep", points)
+    print(f"sweep_retried_points = {retried}")
+    vref = np.array([results[label]["vref"] for label, _, _ in points])
+    vce = {device: max(results[label][f"vce_{device}"] for label, _, _ in points) for device in decks.VCE_PROBES}
+    return temps, vref, vce
+
+
+def main():
+    bench = Bench()
+    codes, spread, model = search(bench)
+    temps, vref, vce = sweep(bench, codes)
+    worst, vce_max = largest(vce)
+    print(f"k0 = {codes[0]}\nk1 = {codes[1]}\nk2 = {codes[2]}")
+    print(f"predicted_spread_mv = {spread * 1e3:.4f}")
+    print(f"codes_at_range_end = {len(trim.at_range_end(codes))}")
+    print(f"spread_mv = {np.ptp(vref) * 1e3:.4f}")
+    print(f"vref_27c_v = {np.interp(27.0, temps, vref):.6f}")
+    print(f"tc_ppm = {box_tc_ppm(temps, vref):.4f}")
+    print(f"vce_max_v = {vce_max:.4f}")
+    np.savetxt(bench.folder / "vref_trimmed.txt", np.column_stack([temps, vref]), header="temp_c vref_v")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,80 @@
+* faitrim analog top cell: reference loop, calibration comparator and level shifters
+
+.subckt faitrim_analog vdda vddd vss vref vsense
++ k0_0 k0_1 k0_2 k0_3 k0_4 k0_5 k1_0 k1_1 k1_2 k1_3 k1_4 k2_0 k2_1 k2_2 k2_3 k2_4
++ cal eq lclk half dac_0 dac_1 dac_2 dac_3 dac_4 dac_5 comp trip aok
++ vos_inject=0
+
+* bias
+xbias vdda vss vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias
+
+* Brokaw core and divider
+* vsense is the divider top. The IP ties it to vref at the pin, and the loop bench opens it there.
+xcore vdda vss vsense vb a vt1 vt2 cp cn icore
++ k0a_0 k0a_1 k0a_2 k0a_3 k0a_4 k0a_5 k0ab_0 k0ab_1 k0ab_2 k0ab_3 k0ab_4 k0ab_5 bgcore
+
+* curvature cells
+xpwl1 vdda vss a vt1 ipwl1 k1a_0 k1a_1 k1a_2 k1a_3 k1a_4 k1ab_0 k1ab_1 k1ab_2 k1ab_3 k1ab_4 pwl
+xpwl2 vdda vss a vt2 ipwl2 k2a_0 k2a_1 k2a_2 k2a_3 k2a_4 k2ab_0 k2ab_1 k2ab_2 k2ab_3 k2ab_4 pwl
+
+* error amplifier
+xota vdda vss cp cn vref y x iota iflat calg calgb
++ da_0 da_1 da_2 da_3 da_4 da_5 halfa dab_0 dab_1 dab_2 dab_3 dab_4 dab_5 halfab ota vos_inject={vos_inject}
+
+* comparator, held copy of x and watchdog
+xlatch vdda vss y x cala calab eqa lclka ilatch calg calgb compa tripa latch
+
+* trim codes up
+xupk0_0 vdda vddd vss k0_0 k0a_0 k0ab_0 lsup
+xupk0_1 vdda vddd vss k0_1 k0a_1 k0ab_1 lsup
+xupk0_2 vdda vddd vss k0_2 k0a_2 k0ab_2 lsup
+xupk0_3 vdda vddd vss k0_3 k0a_3 k0ab_3 lsup
+xupk0_4 vdda vddd vss k0_4 k0a_4 k0ab_4 lsup
+xupk0_5 vdda vddd vss k0_5 k0a_5 k0ab_5 lsup
+xupk1_0 vdda vddd vss k1_0 k1a_0 k1ab_0 lsup
+xupk1_1 vdda vddd vss k1_1 k1a_1 k1ab_1 lsup
+xupk1_2 vdda vddd vss k1_2 k1a_2 k1ab_2 lsup
+xupk1_3 vdda vddd vss k1_3 k1a_3 k1ab_3 lsup
+xupk1_4 vdda vddd vss k1_4 k1a_4 k1ab_4 lsup
+xupk2_0 vdda vddd vss k2_0 k2a_0 k2ab_0 lsup
+xupk2_1 vdda vddd vss k2_1 k2a_1 k2ab_1 lsup
+xupk2_2 vdda vddd vss k2_2 k2a_2 k2ab_2 lsup
+xupk2_3 vdda vddd vss k2_3 k2a_3 k2ab_3 lsup
+xupk2_4 vdda vddd vss k2_4 k2a_4 k2ab_4 lsup
+
+* calibration interface up
+xupcal vdda vddd vss cal cala calab lsup
+xupeq vdda vddd vss eq eqa eqab lsup
+xuplclk vdda vddd vss lclk lclka lclkab lsup
+xuphalf vdda vddd vss half halfa halfab lsup
+xupdac0 vdda vddd vss dac_0 da_0 dab_0 lsup
+xupdac1 vdda vddd vss dac_1 da_1 dab_1 lsup
+xupdac2 vdda vddd vss dac_2 da_2 dab_2 lsup
+xupdac3 vdda vddd vss dac_3 da_3 dab_3 lsup
+xupdac4 vdda vddd vss dac_4 da_4 dab_4 lsup
+* The MSB goes up inverted and is taken from outb, so that a missing VDDD reads as mid code 32.
+xinvdac5n dac5b dac_5 vss vss sg13_lv_nmos w=0.42u l=0.13u $ core-cell inverter
+xinvdac5p dac5b dac_5 vddd vddd sg13_lv_pmos w=0.84u l=0.13u $ core-cell inverter
+xupdac5 vdda vddd vss dac5b dab_5 da_5 lsup
+
+* results down
+xdncomp vdda vddd vss compa comp lsdn
+xdntrip vdda vddd vss tripa trip lsdn
+xdnok vdda vddd vss analog_ok aok lsdn
+
+* wire loads
+xwvref vref vss cparasitic c=50f $ output run to the pin
+xwvsense vsense vss cparasitic c=20f
+xwvb vb vss cparasitic c=20f
+xwa a vss cparasitic c=30f $ node A runs to both PWL cells
+xwcp cp vss cparasitic c=20f
+xwcn cn vss cparasitic c=20f
+xwy y vss cparasitic c=10f
+xwx x vss cparasitic c=10f
+xwicore icore vss cparasitic c=20f
+xwiota iota vss cparasitic c=20f
+xwiflat iflat vss cparasitic c=20f
+xwipwl1 ipwl1 vss cparasitic c=20f
+xwipwl2 ipwl2 vss cparasitic c=20f
+
+.ends faitrim_analog

@@ -1,0 +1,12 @@
+* One switched rppd segment, chained by the parent into a binary trim
+.subckt trimres a b bit bitb vdda vss r=1k rw=1u wn=1u wp=0.5u lsw=0.5u
+
+* The length drops the two contact heads (about 74 ohm um together) so that r is the
+* segment's own value.
+xr a b vss rppd w={rw} l={(r - 7.4e-5/rw)*(rw + 6e-9)/256}  $ segment, in while bit is high
+
+* The parent scales wn with 1/r so that every switch has the same Ron/r and the weights stay binary.
+xmn a bitb b vss sg13_hv_nmos w={wn} l={lsw}     $ shorts the segment while bit is low
+xmp a bit b vdda sg13_hv_pmos w={wp} l={lsw}     $ PMOS half for segments that sit high
+
+.ends trimres

@@ -1,0 +1,108 @@
+# faitrim
+
+faitrim is a curvature-compensated 1.2 V bandgap reference for IHP SG13G2. A Brokaw core of
+npn13G2 makes VBE plus a PTAT term, and two piecewise-linear (PWL) cells add current into the
+PTAT node above 15 C and above 70 C, so that each of the three temperature segments gets its own
+slope (after "A Piecewise-Linear Compensated Bandgap Reference", sections 2 and 3). A two-stage
+Miller OTA closes the loop. At power-up a 6-bit successive-approximation search through a
+StrongARM latch nulls the OTA's offset before READY is raised. The analog part runs from VDDA
+(2.7 to 3.6 V) on sg13_hv devices, and the calibration logic from the 1.2 V core supply VDDD.
+
+```
+            VDDA                                          VDDA    VDDA
+             |                                             |       |
+   +------ bias -------+ PTAT and flat currents           RL      RL
+   | start-up branch   |-------------+              CP ----+       +---- CN
+   | analog_ok --------|---> FSM reset             cascode |       | cascode
+   +-------------------+                                   Q1     Q2 (8x)
+ VREF <-+-- OTA stage 2 <-S2-- stage 1 (Y) <-- IN+=CP       |      R3
+        |    | Miller C       | trim DAC      IN-=CN       +--E---+
+        |    |                +--> StrongARM --> FSM (d_cosim)   R4 (K0 trim)
+        +-- divider --> VB (bases, 0.87 VREF)           A (PTAT) -+-- R5 -- VSS
+                   +--> VT2 --> PWL2 --+                          ^
+                   +--> VT1 --> PWL1 --+---- sourced current -----+
+```
+
+## Ports
+
+| port | direction | domain | function |
+|---|---|---|---|
+| VDDA | supply | 2.7 to 3.6 V | analog supply |
+| VDDD | supply | 1.08 to 1.32 V | calibration logic and the low side of the level shifters |
+| VSS | ground | | the one ground and substrate |
+| VREF | output | 1.2 V | reference, for a 5 pF load |
+| CLK | input | VDDD | 2 MHz calibration clock, may be idle |
+| RST_N | input | VDDD | low holds the loop closed; calibration starts when it is released. Hold it low until VDDA is in range and steady |
+| READY | output | VDDD | high once calibration is done and VREF has settled |
+| K0[5:0] | input | VDDD, static | PTAT slope (R4) |
+| K1[4:0], K2[4:0] | input | VDDD, static | slope added above 15 C and above 70 C |
+
+The FSM is held in reset while RST_N is low, while the bias is not running or VDDA is below about
+2.35 V, and while VDDD is below about 0.99 V. In reset the loop is closed on DAC mid code, so the
+reference runs uncalibrated. A clock that stops for about 4 us during the search closes the loop,
+and the search starts again when the clock returns.
+
+## Results
+
+Every figure below comes from the schematic (transistors with estimated wire loads, no layout
+yet) in the sign-off run `signoff run signoff/faitrim.toml` of this revision (run of 2026-12-25,
+figures in build/signoff/faitrim/spec/table.md), at the corners of
+the specification: tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, worst-case passives and npn) and
+fast_hot (ff, 3.6 V, 125 C, best-case passives and npn). The offset rows use 20 fixed-seed mismatch
+samples at each corner.
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| tc (box method, -40 to 125 C, after trim) | at most 15 ppm/C | 2.04 | 3.07 | 3.98 | met |
+| tc_stretch | at most 8 ppm/C | 2.04 | 3.07 | 3.98 | met |
+| vref_typical, vref (trimmed, calibrated) | 1.188 to 1.212 V, 1.176 to 1.224 V | 1.1982 | 1.1961 | 1.1983 | met |
+| settle (ramp start to VREF within 0.1 %) | at most 40 us | 21.71 | 23.71 | 21.71 | met |
+| supply_current (after calibration) | at most 100 uA | 44.4 | | | met |
+| psrr at 1 kHz | at least 50 dB | 58.0 | 56.4 | 58.2 | met |
+| phase_margin, 5 pF | at least 55 deg | 77.5 | 85.4 | 71.0 | met |
+| noise, 0.1 to 10 Hz (.noise estimate) | at most 10 uVrms | 6.86 | 6.00 | 8.15 | met |
+| npn_vce | at most 0.6 V | 0.465 | 0.446 | 0.482 | met |
+| pair_offset_sigma (20 samples) | at most 3 mV | 1.52 | | | met |
+| trim_span_low, trim_span_high | at least 10 mV | 11.11, 10.79 | 11.59, 11.27 | 10.93, 10.61 | met |
+| offset_cal (worst of 20 samples) | at most 0.4 mV | 0.393 | 0.356 | 0.426 | missed at fast_hot |
+| cal_ends (-9.5 mV, +9.5 mV) | at most 0.4 mV | 0.306, 0.026 | 0.006, stalled | 0.335, 0.056 | open at slow_cold |
+| startup (1 us, 100 us ramps, clock idle) | 1.14 to 1.26 V | 1.1954, 1.1954 | stalled, 1.2014 | 1.1882, 1.1882 | open at slow_cold |
+| vddd_after_vdda (READY while VDDD rises) | at most 0.1 V | 0.9 uV | | | met |
+| clock_pause (8 us pause in the last bit) | at most 0.4 mV | 0.126 | | | met |
+| ramp_calibration (100 us ramp to 3.6 V) | at most 0.4 mV | 0.092 | | | met |
+
+"Stalled" marks a run in which ngspice stopped with a timestep too small during the supply ramp
+(doc/failures.md). The Python model, the logic's bench and flow and the drawn core are not built
+yet, so their rows are open.
+
+The trimmed curves and the power-up with calibration are in doc/vref_temperature.png and
+doc/power_up.png (`make plots` after a sign-off run). Rows of the specification that are not met
+yet, and the parts not built yet (the Python model, the FSM bench and flow, the drawn core and its
+rule script, the planted faults), are listed in signoff/pending with their reasons.
+
+## Use
+
+The project needs ngspice 45 with its d_cosim library, Icarus Verilog, the IHP SG13G2 kit under
+`PDK_ROOT`, Python 3 with the packages in requirements.txt, and the sign-off command `signoff`,
+which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+
+    make          # trim search and the whole reference at the typical corner
+    make test     # pytest, then signoff run on every configuration in signoff/
+
+`make` prints the trim codes, the trimmed temperature coefficient and VREF, and the READY time of
+the whole circuit with the calibration logic in the loop. `make review` runs the start-up and
+clock cases of the design review at tt (doc/design_review.rst). `.ci/run` installs what the tests
+need and calls `make test`. A whole sign-off run takes about 30 minutes on 8 cores.
+
+## Files
+
+| folder | contents |
+|---|---|
+| spice/ | one block a file, hand-written ngspice subcircuits |
+| rtl/ | the calibration FSM (SystemVerilog) |
+| benches/ | ngspice testbenches, with the d_cosim wrapper of the FSM in benches/inc/ and the review runs in benches/review/ |
+| faitrim/ | trim search, measurements and plots (Python) |
+| tests/ | pytest, with tests/cases/ for our own inputs |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review, design failures and plots |

@@ -1,0 +1,128 @@
+# Design failures
+
+Each failure met while designing faitrim, with its cause and fix. All figures are from schematic
+simulations at the corner named.
+
+## Reference loop
+
+**The DC operating point of the whole analog cell does not converge.** At tt, `op` ran through
+gmin stepping, source stepping and ngspice's transient fallback for almost 7 minutes of CPU and
+then gave up on the npn array, and nodesets taken from a settled transient did not help. The cell
+starts cleanly from a 1 us supply ramp (VREF 1.1952 V after 20 us). The trim search and the
+temperature sweep therefore read every point from a 20 us power-up transient at its temperature.
+
+**HBT self-heating stalls a cold ramp.** At -40 C the power-up transient stopped at 2.4 us with a
+timestep of 1e-19 s in xq2_1 of the npn array. With the model's self-heating off the ramp runs,
+and one point of 34 still stalled at -30 C. The npn units dissipate about 2 uW each, so their
+self-heating is far below a millikelvin. The array sets `selft=0` with that reason beside it, and
+the tc bench runs a stalled point once more with a 3 us ramp.
+
+## Error amplifier and comparator
+
+**Comparator kickback.** When lclk rose, the StrongARM kicked y (0.1 pF) by about -87 mV while the
+4 pF copy of x barely moved, so the latch always decided that the copy was higher. Matched 25 nA
+NMOS followers with 40 fF on their outputs now give both comparator inputs the same small node.
+
+**Follower start-up.** Unbiased follower outputs floated to different levels and slewed for more
+than 1 us at 25 nA, so the first decision at slow_cold was wrong. The follower drains are cut off
+and both outputs pulled to VSS while cal_in is low, so they start equal when it rises.
+
+**Latch memory.** The SR latch loaded the two comparator outputs differently depending on its
+stored state, so the comparator tended to repeat its last decision near 0.2 mV. Equal inverters
+now sit ahead of a NOR latch.
+
+**Comparator current of 1.5 uA.** Crowbar current in 3.3 V gates driven by 5 ns edges, and a
+0.1 pF delay capacitor charged every cycle. Logic with L = 1 um, a MOS-gate delay load and 25 nA
+for the ramp and followers gave 0.95 uA at tt.
+
+**Phase margin 57 degrees at fast_hot in the real loop.** The stand-in core used while sizing the
+OTA (a flat gain of 1.4) had shown 70 degrees with 19 kOhm and 4.7 pF, but the core adds poles of
+its own. 26 kOhm and 5.8 pF give 71 degrees in the loop bench.
+
+**DAC span of 9.8 mV.** span_high was 9.8 mV at tt with a 0.27 uA ladder current. The ladder now
+takes 0.3 uA (a 10:3 mirror from iflat), giving 10.78 mV.
+
+## Calibration logic and shifters
+
+**d_cosim reset.** ngspice's Icarus shim writes 0 to every input before any Verilog process runs,
+so a reset held low from time zero was never an edge, and the outputs read 0 (DAC code 0, the
+start-up hazard of the review) until the first clock. The simulation-only wrapper holds the reset
+released for the first 1 ns, so Icarus sees the falling edge. The synthesised RTL is unchanged.
+
+**Shifter bench run time.** The first shifter bench took 12 minutes of CPU because ngspice caps the
+step at the print step (`.tran 0.1n 110u`, about 1.1 M points). A 5 ns print step takes 11 s, and
+the edges still come from the source breakpoints.
+
+**Icarus $isunknown.** In Icarus 13, `$isunknown` on a concatenation returned 1 with every bit
+known, so the testbench reported false unknowns. The testbench uses a reduction XOR compared with
+`1'bx`, which also catches z.
+
+**Hot leakage of core devices in the shifters.** Thin-oxide inverters inside the shifters leaked 13
+to 15 nA at fast_hot. Thick-oxide devices there leak 2.6 nA at worst.
+
+## Simulation time and convergence
+
+**Whole-circuit transient at 300 s of CPU.** The calibration run took about 300 s at tt, three
+times its budget. XSPICE had cut trtol to 1 for the whole circuit because d_cosim is in it, which
+doubled the time points (18200 against 10000 with the usual trtol of 7, same code and offset to
+1 uV). `set xtrtol=7` in the sign-off start-up lines keeps the analog value. The calibration deck
+now ends at 25 us instead of 30 us. The trapezoidal rule took a quarter fewer points than gear at
+tt, but stopped with a timestep too small in 5 of the 20 slow_cold samples, so gear stays.
+
+**Cold transients five times slower.** At slow_cold the same deck spent 680 s of its 700 s in
+Sparse 1.3's factorisation, against 37 s at tt, with the same number of iterations. The tiny
+conductances of a cold circuit make that solver slow. KLU factors the same matrix in 19 s, with the
+same code and an offset within 0.4 uV, so KLU is the solver of every run. The AC benches go back
+to Sparse 1.3 (next note), because KLU breaks .noise.
+
+**Singular operating point.** The AC benches (psrr, noise) stopped in the operating point with a
+singular matrix at the internal nodes of the dummy npn units, whose terminals are all at VSS. A
+1 TOhm shunt on every node (`option rshunt`) and Sparse 1.3 give a clean operating point. The loop
+bench, which had converged by chance, uses the same options.
+
+**Power-up ramps stopping in the npn array.** In the first whole sign-off run the startup bench at
+tt with a 1 us ramp stopped at 0.32 us with a timestep of 6e-20 s in Q1, as the collector current
+started from zero. Any small change of the solver settings moved the stall elsewhere rather than
+removing it. A 1 TOhm shunt from every node to ground (`rshunt`, 3 pA at 3 V, far below every
+branch current and 8 uV of droop on the held copy of x over a search) gives the inner nodes of
+the npn units a path, and the ramp runs at every corner.
+
+## Start-up and calibration sequences
+
+**Stale last-bit decision after a clock pause.** With the clock stopped for 8 us while y
+integrated in the last bit, the trip reached the FSM through its two-flop synchroniser only after
+the FSM had left the search, so READY rose on code 33 with 0.471 mV. The FSM now restarts on a
+trip in the settling wait too, and the Icarus testbench has that case.
+
+**Comparator follower lag at 3.6 V.** A follower output can fall only at its 25 nA sink into
+40 fF, about 0.6 V/us. After the first bit took y 0.7 V up, the follower difference still read
++17 mV at the next latch clock while y was 107 mV below the copy, so that decision was wrong
+(0.591 mV after calibration with 5 mV injected at 3.6 V). Both followers now take another 200 nA
+while eq is high, which gives 0.093 mV in that case. The latch's average current while
+calibrating grows by an estimated 67 nA. It was already 1.30 uA at fast_hot against the plan's
+1 uA, which is not a row of the specification.
+
+**Offset after calibration of 0.426 mV at fast_hot.** The switched follower sink moved a third of
+the mismatch samples by one code, mostly the wrong way, and in the second whole sign-off run
+sample 14 of fast_hot landed on code 27 with 0.426 mV (code 28 gave 0.071 mV before the change).
+Worst of 20 samples was then 0.393 mV at tt and 0.356 mV at slow_cold. The decisions carry an
+error of up to about 0.85 LSB whose cause is not found yet. cal_ends at -9.5 mV also lands on
+code 5 with 0.31 to 0.34 mV. Attempts at the offset_cal row so far:
+
+1. Sink of 200 nA switched in during eq (above): 0.426 mV at fast_hot sample 14, second sign-off
+   run, schematic.
+2. Steady 100 nA sinks in place of the switched ones: the five samples that had moved (tt 4, 10,
+   14, 18 and fast_hot 14) went back to their earlier codes (fast_hot 14 at 0.070 mV), but the
+   100 us ramp to 3.6 V with 5 mV injected (ramp_calibration row) gave 0.434 mV in the third
+   sign-off run (which also had abstol 1e-10), so the switched sink stays.
+
+The row stays in signoff/pending.
+
+**Power-up ramps that stop in ngspice.** Two runs of the second sign-off run stopped with a
+timestep too small while the supplies ramped: startup at slow_cold with a 1 us ramp (3.78 us, node
+s of the core's cascode bias) and cal_ends at slow_cold with 9.5 mV (0.41 us). The same decks ran
+through with Sparse 1.3, without the node shunt, or with abstol 1e-10, and gave VREF 1.2014 V and
+0.086 mV. The stall moves with any solver setting, which points at the npn13G2 model near zero
+current rather than at the circuit. An abstol of 1e-10 for every run was tried in the third
+sign-off run. It stopped the tc bench's temperature sweep at tt at every retry, so it was dropped.
+Both rows stay in signoff/pending until the stall is removed.
