@@ -2,6 +2,7 @@ cal: whole reference from a 1 us supply ramp with a 2 MHz clock, offset after ca
 .include inc/fsm.inc
 .include inc/faitrim.inc
 .include inc/codes.inc
+.include inc/vos_inject.inc
 .param vos_inject=0
 
 * supplies and pins
@@ -17,7 +18,7 @@ rrst rst_src rst_n 1k
 
 xdut vdda vddd 0 vref clk rst_n ready
 + k0_0 k0_1 k0_2 k0_3 k0_4 k0_5 k1_0 k1_1 k1_2 k1_3 k1_4 k2_0 k2_1 k2_2 k2_3 k2_4
-+ faitrim vos_inject={vos_inject}
++ faitrim
 cload vref 0 5p
 
 .save v(vref) v(ready) v(xdut.xanalog.cp) v(xdut.xanalog.cn)

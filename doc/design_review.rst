@@ -108,7 +108,7 @@ Review runs
 
 `make review` runs the cases that no row of the specification covers, at tt on the schematic.
 The outcomes below are from `signoff sim signoff/faitrim.toml review_NAME --corner tt` of this
-revision's circuit, with the solver settings of the time (gear, Sparse 1.3). Each run passes when
+revision's circuit, with the sign-off configuration's solver settings (gear, KLU). Each run passes when
 VREF is within 1.14 to 1.26 V after start-up, the offset after calibration is at most 0.4 mV,
 READY never rises on a wrong code and the loop closes when the clock stops.
 
@@ -121,10 +121,10 @@ READY never rises on a wrong code and the loop closes when the clock stops.
      - figures
    * - cal_reference (plain calibration)
      - pass
-     - analog_ok 1.86 us, READY 21.71 us, code 32, 0.127 mV, VREF 1.1954 V
+     - analog_ok 1.86 us, READY 21.71 us, code 32, 0.126 mV, VREF 1.1954 V
    * - startup_vos_low, startup_vos_high (1 us and 100 us ramps, clock idle)
      - pass
-     - VREF 1.2019 V and 1.1888 V, READY at most 2.7 uV
+     - VREF 1.2020 V and 1.1887 V, READY at most 2.8 uV
    * - startup_code0, startup_code63 (DAC forced to an end, 1 us and 100 us)
      - pass
      - VREF 1.1876 V and 1.2028 V, 1.14 V reached at 0.83 us (1 us ramp) and about 60.7 us
@@ -132,25 +132,25 @@ READY never rises on a wrong code and the loop closes when the clock stops.
        and runs with a 20 ns step limit.
    * - clock_stop (clock stops mid-search)
      - pass
-     - watchdog trip at 13.55 us, loop closed, READY at most 6 uV, VREF 1.1972 V
+     - watchdog trip at 13.53 us, loop closed, READY at most 6 uV, VREF 1.1972 V
    * - pause_equalise, pause_integrate, pause_latch (8 us pauses)
      - pass
-     - trip 13.55 to 15.05 us, search restarted, READY 38 to 39 us, code 32, 0.127 mV
+     - trip 13.52 to 15.03 us, search restarted, READY 38.0 to 39.2 us, code 32, 0.126 mV
    * - pause_integrate_last (8 us pause in the last bit)
      - fail, then pass
      - first READY 29.71 us on code 33 with 0.471 mV. After the fix READY 43.21 us, code 32,
-       0.127 mV
+       0.126 mV
    * - ramp_clock, ramp_clock_reset (100 us ramp to 3.6 V, 5 mV injected)
      - fail, then pass
-     - first code 45 with 0.435 mV (RST_N high). After the fix code 46 with 0.093 mV, with RST_N
+     - first code 45 with 0.435 mV (RST_N high). After the fix code 46 with 0.148 mV, with RST_N
        high from the start and with RST_N released after the ramp. analog_ok rose at 2.389 V.
    * - vddd_first (VDDD before VDDA)
      - pass
-     - READY and cal stay below 5 uV until analog_ok, READY 41.71 us, code 32, 0.127 mV
+     - READY and cal stay below 5 uV until analog_ok, READY 41.71 us, code 32, 0.126 mV
    * - vddd_last_done, vddd_last_search, vddd_last_seed (VDDD after VDDA, three wake states)
      - pass
      - READY at most 0.9 uV while VDDD rises, analog_ok at VDDD 1.074 V, READY 48.71 us,
-       code 32, 0.127 mV
+       code 32, 0.126 mV
    * - vddd_dip (VDDD to 0.7 V for 2 us)
      - pass
      - analog_ok fell at 0.758 V and rose again at 1.157 V, READY again at 49.71 us, code 32

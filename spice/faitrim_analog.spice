@@ -3,7 +3,6 @@
 .subckt faitrim_analog vdda vddd vss vref vsense
 + k0_0 k0_1 k0_2 k0_3 k0_4 k0_5 k1_0 k1_1 k1_2 k1_3 k1_4 k2_0 k2_1 k2_2 k2_3 k2_4
 + cal eq lclk half dac_0 dac_1 dac_2 dac_3 dac_4 dac_5 comp trip aok
-+ vos_inject=0
 
 * bias
 xbias vdda vss vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias
@@ -19,7 +18,7 @@ xpwl2 vdda vss a vt2 ipwl2 k2a_0 k2a_1 k2a_2 k2a_3 k2a_4 k2ab_0 k2ab_1 k2ab_2 k2
 
 * error amplifier
 xota vdda vss cp cn vref y x iota iflat calg calgb
-+ da_0 da_1 da_2 da_3 da_4 da_5 halfa dab_0 dab_1 dab_2 dab_3 dab_4 dab_5 halfab ota vos_inject={vos_inject}
++ da_0 da_1 da_2 da_3 da_4 da_5 halfa dab_0 dab_1 dab_2 dab_3 dab_4 dab_5 halfab ota
 
 * comparator, held copy of x and watchdog
 xlatch vdda vss y x cala calab eqa lclka ilatch calg calgb compa tripa latch

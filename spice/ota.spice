@@ -1,7 +1,6 @@
 * faitrim two-stage Miller error amplifier
 
 .subckt ota vdda vss cp cn vref y x iota iflat cal calb d_0 d_1 d_2 d_3 d_4 d_5 half db_0 db_1 db_2 db_3 db_4 db_5 halfb
-+ vos_inject=0
 
 * input selection
 * During calibration the + gate is moved onto cn, so the pair sees shorted inputs at the working common mode.
@@ -9,12 +8,8 @@ xselp inp cal cp vdda sg13_hv_pmos w=1u l=0.5u $ gate near VDDA - 0.6 V, PMOS is
 xseln inp calb cn vdda sg13_hv_pmos w=1u l=0.5u $ as xselp
 xpassn inn vss cn vdda sg13_hv_pmos w=1u l=0.5u $ always on, balances the series resistance of xselp
 
-* offset injection for testbenches
-* It sits behind the selection so that calibration sees it too. It is 0 V unless a testbench sets vos_inject.
-vinject inp inpgate dc {vos_inject}
-
 * input pair and trim DAC
-xinput vdda vss inpgate inn tail y m iflat d_0 d_1 d_2 d_3 d_4 d_5 half db_0 db_1 db_2 db_3 db_4 db_5 halfb ota_input
+xinput vdda vss inp inn tail y m iflat d_0 d_1 d_2 d_3 d_4 d_5 half db_0 db_1 db_2 db_3 db_4 db_5 halfb ota_input
 
 * mirror load
 xloadm m m vdda vdda sg13_hv_pmos w=8u l=4u ng=2 $ 1.14 uA near weak inversion, low drop keeps the pair saturated

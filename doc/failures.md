@@ -98,7 +98,8 @@ trip in the settling wait too, and the Icarus testbench has that case.
 40 fF, about 0.6 V/us. After the first bit took y 0.7 V up, the follower difference still read
 +17 mV at the next latch clock while y was 107 mV below the copy, so that decision was wrong
 (0.591 mV after calibration with 5 mV injected at 3.6 V). Both followers now take another 200 nA
-while eq is high, which gives 0.093 mV in that case. The latch's average current while
+while eq is high, which gave 0.093 mV in that case (0.148 mV once the test offset was injected
+by threshold shift instead of a 0 V source, below). The latch's average current while
 calibrating grows by an estimated 67 nA. It was already 1.30 uA at fast_hot against the plan's
 1 uA, which is not a row of the specification.
 
@@ -126,3 +127,12 @@ through with Sparse 1.3, without the node shunt, or with abstol 1e-10, and gave 
 current rather than at the circuit. An abstol of 1e-10 for every run was tried in the third
 sign-off run. It stopped the tc bench's temperature sweep at tt at every retry, so it was dropped.
 Both rows stay in signoff/pending until the stall is removed.
+
+**An ideal source inside the error amplifier.** The first cut injected the test offset through a
+0 V voltage source between the input selection and the + gate of the pair, set by a parameter of
+the IP. The specification allows no ideal source inside or between the IP's blocks, so the source
+is gone and the benches that inject an offset now raise the + input device's threshold by
+vos_inject (delvto, altered from the bench's control section). With the source gone the cal bench
+at tt gives 9.46 mV before calibration for 9.5 mV injected and -9.74 mV for -9.5 mV, and 0.127 and
+0.059 mV after (schematic, `signoff sim signoff/faitrim.toml cal --corner tt --samples 0`). A first
+try with the opposite sign of the threshold shift swapped the two ends.
