@@ -8,6 +8,8 @@ rsupply supply vdda 10
 vdigital digital 0 dc {vddd} pwl(0 0 1u {vddd})
 rdigital digital vddd 10
 cload analog_ok 0 20f
+* half of VDDA, the logic threshold at which analog_ok (a VDDA-domain signal) is read in every sweep
+ehalf half 0 vdda 0 0.5
 
 vcore icore 0 1.5
 vota iota 0 1.6
@@ -45,16 +47,16 @@ let icore_ratio = core[length(core)-1]/core[0]
 echo "iflat_spread_pct = $&iflat_spread_pct"
 echo "icore_ratio_125_m40 = $&icore_ratio"
 
-* analog_ok thresholds, falling sweep first so the rising one starts from the low state
+* analog_ok thresholds where it crosses half of VDDA, falling sweep first so the rising one starts from the low state
 * A DC sweep puts its source back afterwards, so VDDD is at its corner value for the VDDA sweeps.
 dc vsupply 3.6 1.0 -0.01
-meas dc aok_vdda_fall_v when v(analog_ok)=1.2 fall=1
+meas dc aok_vdda_fall_v when v(analog_ok)=v(half) fall=1
 dc vsupply 1.0 3.6 0.01
-meas dc aok_vdda_v when v(analog_ok)=1.2 rise=1
+meas dc aok_vdda_v when v(analog_ok)=v(half) rise=1
 dc vdigital 1.3 0.4 -0.005
-meas dc aok_vddd_fall_v when v(analog_ok)=1.2 fall=1
+meas dc aok_vddd_fall_v when v(analog_ok)=v(half) fall=1
 dc vdigital 0.4 1.3 0.005
-meas dc aok_vddd_v when v(analog_ok)=1.2 rise=1
+meas dc aok_vddd_v when v(analog_ok)=v(half) rise=1
 
 * start-up from 0 V with a 1 us ramp of both supplies (the PWL parts of the sources)
 tran 10n 20u uic

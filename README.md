@@ -38,7 +38,9 @@ StrongARM latch nulls the OTA's offset before READY is raised. The analog part r
 | K1[4:0], K2[4:0] | input | VDDD, static | slope added above 15 C and above 70 C |
 
 The FSM is held in reset while RST_N is low, while the bias is not running or VDDA is below about
-2.35 V, and while VDDD is below about 0.99 V. In reset the loop is closed on DAC mid code, so the
+2.35 V, and while VDDD is below about 0.99 V (rising thresholds 2.315 to 2.395 V and 0.988 to 0.993 V
+over the three corners, schematic, `signoff sim signoff/faitrim.toml bias --corner CORNER`, read
+where analog_ok crosses half of VDDA). In reset the loop is closed on DAC mid code, so the
 reference runs uncalibrated. A clock that stops for about 4 us during the search closes the loop,
 and the search starts again when the clock returns.
 
