@@ -66,15 +66,16 @@ samples at each corner.
 | npn_vce | at most 0.6 V | 0.465 | 0.446 | 0.482 | met |
 | pair_offset_sigma (20 samples) | at most 3 mV | 1.52 | | | met |
 | trim_span_low, trim_span_high | at least 10 mV | 11.11, 10.79 | 11.59, 11.27 | 10.93, 10.61 | met |
-| offset_cal (worst of 20 samples) | at most 0.4 mV | 0.393 | 0.356 | 0.426 | missed at fast_hot |
-| cal_ends (-9.5 mV, +9.5 mV) | at most 0.4 mV | 0.306, 0.026 | 0.006, stalled | 0.335, 0.056 | open at slow_cold |
-| startup (1 us, 100 us ramps, clock idle) | 1.14 to 1.26 V | 1.1954, 1.1954 | stalled, 1.2014 | 1.1882, 1.1882 | open at slow_cold |
+| offset_cal (worst of 20 samples) | at most 0.4 mV | 0.393 | 0.356 (18 samples, 2 stalled) | 0.426 | missed at fast_hot, open at slow_cold |
+| cal_ends (-9.5 mV, +9.5 mV) | at most 0.4 mV | 0.059, 0.127 | 0.104, 0.184 | 0.085, 0.153 | met |
+| startup (1 us, 100 us ramps, clock idle) | 1.14 to 1.26 V | 1.1954, 1.1954 | 1.2014, 1.2014 | 1.1882, 1.1882 | met |
 | vddd_after_vdda (READY while VDDD rises) | at most 0.1 V | 0.9 uV | | | met |
 | clock_pause (8 us pause in the last bit) | at most 0.4 mV | 0.126 | | | met |
-| ramp_calibration (100 us ramp to 3.6 V) | at most 0.4 mV | 0.092 | | | met |
+| ramp_calibration (100 us ramp to 3.6 V) | at most 0.4 mV | 0.148 | | | met |
 
-"Stalled" marks a run in which ngspice stopped with a timestep too small during the supply ramp
-(doc/failures.md). The Python model, the logic's bench and flow and the drawn core are not built
+"Stalled" marks a run in which ngspice stopped with a timestep too small during start-up
+(doc/failures.md, "Power-up ramps that stop in ngspice"); such a run gives no figure, so its row stays
+open. The Python model, the logic's bench and flow and the drawn core are not built
 yet, so their rows are open.
 
 The trimmed curves and the power-up with calibration are in doc/vref_temperature.png and

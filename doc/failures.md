@@ -126,7 +126,16 @@ through with Sparse 1.3, without the node shunt, or with abstol 1e-10, and gave 
 0.086 mV. The stall moves with any solver setting, which points at the npn13G2 model near zero
 current rather than at the circuit. An abstol of 1e-10 for every run was tried in the third
 sign-off run. It stopped the tc bench's temperature sweep at tt at every retry, so it was dropped.
-Both rows stay in signoff/pending until the stall is removed.
+Once the offset source left the error amplifier, the sign-off run of 2026-12-25 (`signoff run
+signoff/faitrim.toml`, schematic) ran both of those decks through (1.2014 V and 0.184 mV), and
+stopped instead in two offset_cal samples at slow_cold: 12 at 1.874 us and 18 at 1.864 us, both in
+xq2_1 of the npn array. Sample 12 stops at the same instant with itl4 at 10, 40 and 100, so more
+Newton iterations do not help; with XSPICE's own trtol of 1 instead of 7 it runs through (0.150 mV,
+code 34). At that instant VDDA is up but the core has not started: the collector cascodes' gate
+node s is still rising (0.33 V), the collectors sit at 0.08 V and every npn is saturated with VB at
+0.93 V. The cause is not removed; offset_cal stays in signoff/pending with the two stalls named.
+A core start-up that holds the collectors up before VB rises would keep the npn units out of
+saturation and is the next thing to try.
 
 **An ideal source inside the error amplifier.** The first cut injected the test offset through a
 0 V voltage source between the input selection and the + gate of the pair, set by a parameter of
