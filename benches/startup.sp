@@ -20,5 +20,7 @@ cload vref 0 5p
 .save v(vref) v(ready)
 .tran 20n {ramp+40u} 0 50n
 .meas tran vref_v avg v(vref) from={ramp+35u} to={ramp+40u}
-.meas tran ready_v find v(ready) at={ramp+40u}
+* READY must stay low with the clock idle. A find at the stop time fell outside the run by rounding
+* and printed no value with the 1 us ramp, so the highest level once the supplies are up is read instead.
+.meas tran ready_max_v max v(ready) from={ramp} to={ramp+39u}
 .end
