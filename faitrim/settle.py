@@ -16,8 +16,10 @@ STOP = 45e-6
 
 
 def include(bench, name):
-    """An include file of the benches, with the logic's compiled model linked into the run folder."""
+    """An include file of the benches, with the files it includes in place and the logic's
+    compiled model linked into the run folder."""
     text = (ROOT / "benches" / "inc" / name).read_text()
+    text = re.sub(r"^\.include\s+(\S+)\s*$", lambda match: include(bench, match[1]), text, flags=re.M)
 
     def link(match):
         target = Path(match[1].replace("$ROOT", str(ROOT)))

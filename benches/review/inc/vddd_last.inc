@@ -1,7 +1,7 @@
 * VDDA up first, VDDD ramps from 20 us to 30 us, RST_N tied to VDDD, clock running
 * The FSM registers are loaded at 26 us (VDDD at 0.72 V, above the logic threshold and
 * below the analog_ok threshold) with the state in the deck's model line.
-.include fsm_wake.inc
+.include ../../inc/fsm_cells.inc
 .include top.inc
 
 vdda vdda 0 pwl(0 0 1u {vdd})

@@ -1,5 +1,6 @@
-* Calibration FSM as in fsm.inc, but its d_cosim model fsm_rtl is left to the testbench
-* The testbench then passes its own sim_args, such as the state the registers wake up in.
+* Calibration FSM in Icarus through d_cosim, with 1.2 V input and output stages
+* Its d_cosim model fsm_rtl is given by fsm.inc, or by a testbench that passes its own sim_args,
+* such as the state the registers wake up in.
 
 .subckt faitrim_fsm vddd vss clk rst_n aok comp trip cal eq lclk half dac_0 dac_1 dac_2 dac_3 dac_4 dac_5 ready
 
