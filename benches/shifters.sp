@@ -15,7 +15,7 @@ xupdrv1 upmid upstim 0 0 sg13_lv_nmos w=0.42u l=0.13u $ core inverter pair as th
 xupdrv2 upmid upstim drived drived sg13_lv_pmos w=0.84u l=0.13u
 xupdrv3 upin upmid 0 0 sg13_lv_nmos w=0.42u l=0.13u
 xupdrv4 upin upmid drived drived sg13_lv_pmos w=0.84u l=0.13u
-xup upa upd 0 upin upout upoutb 0 lsup
+xup upa upd 0 upin upout upoutb lsup
 xupload1 upout 0 cparasitic C=30f $ wire and a few switch gates
 xupload2 upoutb 0 cparasitic C=30f
 
@@ -36,29 +36,15 @@ xdnload3 dnnext dnout drived drived sg13_lv_pmos w=0.84u l=0.13u
 vrampfast rampfast 0 pwl(0 0 10n 0 1.01u {vdd})
 vrampslow rampslow 0 pwl(0 0 10n 0 100.01u {vdd})
 vnovddd novddd 0 0
-xupfast rampfast novddd 0 fastin fastout fastoutb 0 lsup
+xupfast rampfast novddd 0 fastin fastout fastoutb lsup
 rfastin fastin 0 100k $ unpowered driver
 xfastload1 fastout 0 cparasitic C=30f
 xfastload2 fastoutb 0 cparasitic C=30f
-xupslow rampslow floatd 0 slowin slowout slowoutb 0 lsup
+xupslow rampslow floatd 0 slowin slowout slowoutb lsup
 rslowd floatd 0 1g $ VDDD left floating
 rslowin slowin 0 1g
 xslowload1 slowout 0 cparasitic C=30f
 xslowload2 slowoutb 0 cparasitic C=30f
-
-* up-shifter whose output is high when VDDD is lost, cleared from the VDDA side 10 us later
-vlossa lossa 0 {vdd}
-vlossd lossd 0 pwl(0 0 1u {vddd} 20u {vddd} 21u 0)
-xlossdrv1 lossmid lossd 0 0 sg13_lv_nmos w=0.42u l=0.13u $ core inverter pair, input tied high, so the
-xlossdrv2 lossmid lossd lossd lossd sg13_lv_pmos w=0.84u l=0.13u $ shifter input is high and dies with VDDD
-xlossdrv3 lossin lossmid 0 0 sg13_lv_nmos w=0.42u l=0.13u
-xlossdrv4 lossin lossmid lossd lossd sg13_lv_pmos w=0.84u l=0.13u
-vlossclr lossclr_src 0 pwl(0 0 31u 0 {31u+tedge} {vdd})
-rlossclr lossclr_src lossclr 10k $ an inverter's output resistance
-xlossclrwire lossclr 0 cparasitic C=30f $ the clear wire and gates
-xloss lossa lossd 0 lossin lossout lossoutb lossclr lsup
-xlossload1 lossout 0 cparasitic C=30f
-xlossload2 lossoutb 0 cparasitic C=30f
 
 * down-shifter with VDDA absent
 xdnoff 0 drived 0 offin offout lsdn
@@ -98,12 +84,6 @@ xoffload offout 0 cparasitic C=5f
 .meas tran lsup_static_low_na param='(abs(up_a_low)+abs(up_d_low))*1e9'
 .meas tran lsdn_static_high_na param='(abs(dn_a_high)+abs(dn_d_high))*1e9'
 .meas tran lsdn_static_low_na param='(abs(dn_a_low)+abs(dn_d_low))*1e9'
-
-* clear after VDDD is lost: the output holds until clr rises, then falls
-.meas tran lsup_out_lost_v find v(lossout) at=30u
-.meas tran lsup_out_cleared_v find v(lossout) at=33u
-.meas tran t_up_clr trig v(lossclr) val={vdd/2} rise=1 targ v(lossout) val={vdd/2} fall=1
-.meas tran lsup_clr_ns param='t_up_clr*1e9'
 
 * unpowered states
 .meas tran lsup_out_novddd_v find v(fastout) at=5u

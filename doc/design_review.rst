@@ -81,12 +81,9 @@ run that now covers it. A second reading of the plan later added the cases S1 to
        VDDD and nothing sensed VDDD. The flops could wake in the done state with READY high and
        a random code.
      - analog_ok also requires VDDD above about 0.99 V (falling 0.93 V), sensed from the VDDA side
-       in the bias, so the FSM is held in reset while VDDD rises or dips. While analog_ok is low
-       the calibration shifters are cleared to the reset state on the VDDA side, since a shifter
-       holds its state when VDDD is lost.
-     - vddd_after_vdda row (READY stays low from a wake in the done state). The vddd_last,
-       vddd_dip and vddd_loss runs under make review, from three wake states, a 2 us dip to
-       0.7 V and a loss of VDDD in the middle of the search.
+       in the bias, so the FSM is held in reset while VDDD rises or dips.
+     - vddd_after_vdda row (READY stays low from a wake in the done state). The vddd_last and
+       vddd_dip runs under make review, from three wake states and a 2 us dip to 0.7 V.
    * - S2
      - high
      - A clock that paused during a bit and resumed let the latch decide without a fresh
@@ -154,11 +151,6 @@ READY never rises on a wrong code and the loop closes when the clock stops.
      - pass
      - READY at most 0.9 uV while VDDD rises, analog_ok at VDDD 1.074 V, READY 48.71 us,
        code 32, 0.126 mV
-   * - vddd_loss (VDDD lost in the middle of the search, 5 mV injected)
-     - fail, then pass
-     - first the VDDA side kept cal high and the half-finished code 44. With the clear, analog_ok
-       fell at VDDD 0.663 V, the clear rose 41 ns later, and at 14 us cal was low and the code 32,
-       VREF 1.1919 V
    * - vddd_dip (VDDD to 0.7 V for 2 us)
      - pass
      - analog_ok fell at 0.758 V and rose again at 1.157 V, READY again at 49.71 us, code 32

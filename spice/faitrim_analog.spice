@@ -24,48 +24,37 @@ xota vdda vss cp cn vref y x iota iflat calg calgb
 xlatch vdda vss y x cala calab eqa lclka ilatch calg calgb compa tripa latch
 
 * trim codes up
-* Never cleared: the trim codes are static, and a shifter keeps its state while VDDD is lost.
-xupk0_0 vdda vddd vss k0_0 k0a_0 k0ab_0 vss lsup
-xupk0_1 vdda vddd vss k0_1 k0a_1 k0ab_1 vss lsup
-xupk0_2 vdda vddd vss k0_2 k0a_2 k0ab_2 vss lsup
-xupk0_3 vdda vddd vss k0_3 k0a_3 k0ab_3 vss lsup
-xupk0_4 vdda vddd vss k0_4 k0a_4 k0ab_4 vss lsup
-xupk0_5 vdda vddd vss k0_5 k0a_5 k0ab_5 vss lsup
-xupk1_0 vdda vddd vss k1_0 k1a_0 k1ab_0 vss lsup
-xupk1_1 vdda vddd vss k1_1 k1a_1 k1ab_1 vss lsup
-xupk1_2 vdda vddd vss k1_2 k1a_2 k1ab_2 vss lsup
-xupk1_3 vdda vddd vss k1_3 k1a_3 k1ab_3 vss lsup
-xupk1_4 vdda vddd vss k1_4 k1a_4 k1ab_4 vss lsup
-xupk2_0 vdda vddd vss k2_0 k2a_0 k2ab_0 vss lsup
-xupk2_1 vdda vddd vss k2_1 k2a_1 k2ab_1 vss lsup
-xupk2_2 vdda vddd vss k2_2 k2a_2 k2ab_2 vss lsup
-xupk2_3 vdda vddd vss k2_3 k2a_3 k2ab_3 vss lsup
-xupk2_4 vdda vddd vss k2_4 k2a_4 k2ab_4 vss lsup
+xupk0_0 vdda vddd vss k0_0 k0a_0 k0ab_0 lsup
+xupk0_1 vdda vddd vss k0_1 k0a_1 k0ab_1 lsup
+xupk0_2 vdda vddd vss k0_2 k0a_2 k0ab_2 lsup
+xupk0_3 vdda vddd vss k0_3 k0a_3 k0ab_3 lsup
+xupk0_4 vdda vddd vss k0_4 k0a_4 k0ab_4 lsup
+xupk0_5 vdda vddd vss k0_5 k0a_5 k0ab_5 lsup
+xupk1_0 vdda vddd vss k1_0 k1a_0 k1ab_0 lsup
+xupk1_1 vdda vddd vss k1_1 k1a_1 k1ab_1 lsup
+xupk1_2 vdda vddd vss k1_2 k1a_2 k1ab_2 lsup
+xupk1_3 vdda vddd vss k1_3 k1a_3 k1ab_3 lsup
+xupk1_4 vdda vddd vss k1_4 k1a_4 k1ab_4 lsup
+xupk2_0 vdda vddd vss k2_0 k2a_0 k2ab_0 lsup
+xupk2_1 vdda vddd vss k2_1 k2a_1 k2ab_1 lsup
+xupk2_2 vdda vddd vss k2_2 k2a_2 k2ab_2 lsup
+xupk2_3 vdda vddd vss k2_3 k2a_3 k2ab_3 lsup
+xupk2_4 vdda vddd vss k2_4 k2a_4 k2ab_4 lsup
 
 * calibration interface up
-* All ten inputs are low in the FSM's reset state (mid code, loop closed). okclr clears the ten
-* shifters to that state while analog_ok is low, so the DAC and the loop switches leave a
-* half-finished search as soon as VDDD is lost, and do not wait for leakage to flip the latches.
-* The clear rises about 40 ns after analog_ok falls (review run vddd_loss at tt), so the shifters,
-* the DAC and S2 do not switch inside analog_ok's own regenerative edge. With a fast inverter
-* ngspice stopped with a timestep too small at that edge (doc/failures.md). Nothing needs the clear
-* faster: the watchdog alone closes the loop after about 4 us.
-xokclrn okclr analog_ok vss vss sg13_hv_nmos w=0.6u l=4u $ weak, so the clear edge is slow
-xokclrp okclr analog_ok vdda vdda sg13_hv_pmos w=1.2u l=4u $ twice the NMOS for a mid-rail threshold
-xokclrc okclr vss cap_cmim w=20u l=20u $ 0.6 pF at 1.5 fF/um2, with xokclrp the 40 ns delay above
-xupcal vdda vddd vss cal cala calab okclr lsup
-xupeq vdda vddd vss eq eqa eqab okclr lsup
-xuplclk vdda vddd vss lclk lclka lclkab okclr lsup
-xuphalf vdda vddd vss half halfa halfab okclr lsup
-xupdac0 vdda vddd vss dac_0 da_0 dab_0 okclr lsup
-xupdac1 vdda vddd vss dac_1 da_1 dab_1 okclr lsup
-xupdac2 vdda vddd vss dac_2 da_2 dab_2 okclr lsup
-xupdac3 vdda vddd vss dac_3 da_3 dab_3 okclr lsup
-xupdac4 vdda vddd vss dac_4 da_4 dab_4 okclr lsup
+xupcal vdda vddd vss cal cala calab lsup
+xupeq vdda vddd vss eq eqa eqab lsup
+xuplclk vdda vddd vss lclk lclka lclkab lsup
+xuphalf vdda vddd vss half halfa halfab lsup
+xupdac0 vdda vddd vss dac_0 da_0 dab_0 lsup
+xupdac1 vdda vddd vss dac_1 da_1 dab_1 lsup
+xupdac2 vdda vddd vss dac_2 da_2 dab_2 lsup
+xupdac3 vdda vddd vss dac_3 da_3 dab_3 lsup
+xupdac4 vdda vddd vss dac_4 da_4 dab_4 lsup
 * The MSB goes up inverted and is taken from outb, so that a missing VDDD reads as mid code 32.
 xinvdac5n dac5b dac_5 vss vss sg13_lv_nmos w=0.42u l=0.13u $ core-cell inverter
 xinvdac5p dac5b dac_5 vddd vddd sg13_lv_pmos w=0.84u l=0.13u $ core-cell inverter
-xupdac5 vdda vddd vss dac5b dab_5 da_5 okclr lsup
+xupdac5 vdda vddd vss dac5b dab_5 da_5 lsup
 
 * results down
 xdncomp vdda vddd vss compa comp lsdn

@@ -1,6 +1,6 @@
-* VDDD to VDDA level shifter, out low while VDDD is absent or clr is high
+* VDDD to VDDA level shifter, out low while VDDD is absent
 
-.subckt lsup vdda vddd vss in out outb clr
+.subckt lsup vdda vddd vss in out outb
 
 * input inverter
 xinvn inb in vss vss sg13_hv_nmos w=0.6u l=0.45u $ thick oxide leaks far less than core devices when hot
@@ -23,13 +23,6 @@ xpresetset set vdda cap_cmim w=2.5u l=2.5u $ about 10 fF, holds set at VDDA duri
 xpresetreset reset vss cap_cmim w=2.5u l=2.5u $ about 10 fF, holds reset at VSS during the ramp
 xleakp set vdda vdda vdda sg13_hv_pmos w=5u l=0.4u $ always off, leaks more than xpulln1 when in is 0 V
 xleakn reset vss vss vss sg13_hv_nmos w=5u l=0.45u $ always off, leaks more than xloadp2 when it is off
-
-* clear from the VDDA side
-* clr (VDDA levels) pulls reset low, the out-low state, whatever the input does. The calibration
-* pins take analog_ok inverted here, so that they return to the FSM's reset state as soon as
-* analog_ok falls, also when VDDD is lost and the input can no longer drive the latch. While clr is
-* high with VDDD up the FSM is in reset and the input is low as well, so the two do not fight.
-xclr reset clr vss vss sg13_hv_nmos w=0.6u l=0.45u $ with VDDA on its gate it beats xloadp2 (0.3/2) many times over
 
 * output buffers
 xoutn out set vss vss sg13_hv_nmos w=0.6u l=0.45u $ drives a few switch gates in a few ns

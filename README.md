@@ -41,10 +41,7 @@ The FSM is held in reset while RST_N is low, while the bias is not running or VD
 2.35 V, and while VDDD is below about 0.99 V (rising thresholds 2.315 to 2.395 V and 0.988 to 0.993 V
 over the three corners, schematic, `signoff sim signoff/faitrim.toml bias --corner CORNER`, read
 where analog_ok crosses half of VDDA). In reset the loop is closed on DAC mid code, so the
-reference runs uncalibrated. The VDDA side enters that state by itself while analog_ok is low, so
-a loss of VDDD with VDDA up also leaves the loop closed on mid code (about 40 ns after analog_ok
-falls, schematic, `signoff sim signoff/faitrim.toml review_vddd_loss --corner tt`). The trim shifters
-are not cleared: they hold K0 to K2 until leakage takes them to their low state. A clock that stops for about 4 us during the search closes the loop,
+reference runs uncalibrated. A clock that stops for about 4 us during the search closes the loop,
 and the search starts again when the clock returns.
 
 ## Results

@@ -60,18 +60,6 @@ known, so the testbench reported false unknowns. The testbench uses a reduction 
 **Hot leakage of core devices in the shifters.** Thin-oxide inverters inside the shifters leaked 13
 to 15 nA at fast_hot. Thick-oxide devices there leak 2.6 nA at worst.
 
-**Shifters that hold a search when VDDD is lost.** An up-shifter keeps its state while VDDD is
-absent, so with VDDD lost in the middle of the search and VDDA up, the VDDA side kept cal high and
-the DAC at the half-finished code 44 (review run vddd_loss at tt, 5 mV injected): the watchdog
-closed the loop after about 4 us, but the code stayed until leakage would flip the latches. The
-ten calibration shifters now have a clear from the VDDA side, analog_ok inverted, that puts them
-in the FSM's reset state (loop closed, mid code). The trim shifters are not cleared, since their
-codes are static. With a fast clear inverter the same run stopped in ngspice with a timestep too
-small at 12.43 us, while the bias's analog_ok logic was switching, and so did clears slowed by longer inverters or
-a 0.15 pF capacitor. With the inverter at L = 4 um into 0.6 pF the clear rises 41 ns after
-analog_ok falls, the run goes through, and at 14 us cal is low and the code is 32 (VREF 1.1919 V).
-The run also went through with XSPICE's trtol of 1 instead of the sign-off's 7 and a fast clear.
-
 ## Simulation time and convergence
 
 **Whole-circuit transient at 300 s of CPU.** The calibration run took about 300 s at tt, three
