@@ -151,6 +151,13 @@ READY never rises on a wrong code and the loop closes when the clock stops.
      - pass
      - READY at most 0.9 uV while VDDD rises, analog_ok at VDDD 1.074 V, READY 48.71 us,
        code 32, 0.126 mV
+   * - vddd_loss (VDDD lost in the middle of the search, 5 mV injected)
+     - fail, open
+     - analog_ok fell at VDDD 0.663 V, but the VDDA side kept cal high and the half-finished
+       code 44 (the shifters hold their state without VDDD). The watchdog closed the loop 4.5 us
+       after VDDD began to fall, VREF 1.1947 V. A clear of the shifters from analog_ok fixed
+       this run but made slow_cold power-ups stop in ngspice, so it was taken out
+       (doc/failures.md)
    * - vddd_dip (VDDD to 0.7 V for 2 us)
      - pass
      - analog_ok fell at 0.758 V and rose again at 1.157 V, READY again at 49.71 us, code 32

@@ -42,7 +42,11 @@ The FSM is held in reset while RST_N is low, while the bias is not running or VD
 over the three corners, schematic, `signoff sim signoff/faitrim.toml bias --corner CORNER`, read
 where analog_ok crosses half of VDDA). In reset the loop is closed on DAC mid code, so the
 reference runs uncalibrated. A clock that stops for about 4 us during the search closes the loop,
-and the search starts again when the clock returns.
+and the search starts again when the clock returns. A loss of VDDD while VDDA stays up is not
+handled yet: the up-shifters hold their last state, so the watchdog closes the loop but the DAC
+keeps a half-finished code until leakage flips the shifters (schematic, `signoff sim
+signoff/faitrim.toml review_vddd_loss --corner tt`: code 44, loop closed 4.5 us after VDDD began to
+fall).
 
 ## Results
 

@@ -60,6 +60,19 @@ known, so the testbench reported false unknowns. The testbench uses a reduction 
 **Hot leakage of core devices in the shifters.** Thin-oxide inverters inside the shifters leaked 13
 to 15 nA at fast_hot. Thick-oxide devices there leak 2.6 nA at worst.
 
+**Shifters that hold a search when VDDD is lost (open).** An up-shifter keeps its state while VDDD
+is absent. With VDDD lost in the middle of the search and VDDA up (review run vddd_loss at tt,
+5 mV injected), the VDDA side kept cal high and the half-finished code 44; the watchdog closed the
+loop 4.5 us after VDDD began to fall, and the code stays until leakage flips the latches. A clear
+of the ten calibration shifters from the VDDA side, analog_ok inverted through a weak inverter
+into 0.6 pF, fixed that run (clear 41 ns after analog_ok fell, code 32 and cal low at 14 us,
+VREF 1.1919 V); with a fast clear inverter that run had stopped in ngspice with a timestep too
+small while analog_ok switched. But the sign-off run of that revision stopped in three slow_cold
+power-ups that had run through before: settle and cal_ends at -9.5 mV at 0.427 and 0.420 us,
+during the supply ramp (node c1 of the core), and offset_cal sample 6 at 1.869 us in the npn
+array. The clear was taken out again, and the case stays open until the core's power-up no longer
+stops ngspice at slow_cold.
+
 ## Simulation time and convergence
 
 **Whole-circuit transient at 300 s of CPU.** The calibration run took about 300 s at tt, three
