@@ -1,15 +1,28 @@
 IVERILOG ?= iverilog
-PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/faitrim.toml
+
+# Python packages live in build/venv, made from requirements.txt on first use. The command
+# benches of the sign-off call python3, so the venv goes first on PATH for every recipe.
+VENV = build/venv
+BASE_PYTHON ?= python3
+PYTHON = $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 RTL_SOURCES = rtl/faitrim_cal.sv
 COSIM_SOURCES = $(RTL_SOURCES) benches/inc/faitrim_cal_cosim.sv
 
-.PHONY: all rtl trim settle test signoff review plots clean
+.PHONY: all rtl venv trim settle test signoff review plots clean
 
 # main job: trim search and the whole reference at the typical corner
 all: trim settle
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
 
 # the image that ngspice's d_cosim loads
 rtl: build/rtl/faitrim_cal.vvp
@@ -18,31 +31,31 @@ build/rtl/faitrim_cal.vvp: $(COSIM_SOURCES)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -s faitrim_cal_cosim -o $@ $(COSIM_SOURCES)
 
-trim:
+trim: venv
 	$(SIGNOFF) sim $(CONFIG) tc --corner tt
 
-settle: rtl
+settle: rtl venv
 	$(SIGNOFF) sim $(CONFIG) settle --corner tt
 
-test: rtl
+test: rtl venv
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
 # every configuration, whole; the verdict is the last line
-signoff: rtl
+signoff: rtl venv
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; \
 	echo "Open items (signoff/pending):"; grep -v '^\s*$$' signoff/pending; exit $$status
 
 # every review run at the typical corner, one after the other
-review: rtl
+review: rtl venv
 	@status=0; for deck in $(wildcard benches/review/*.sp); do \
 	    $(SIGNOFF) sim $(CONFIG) review_$$(basename $$deck .sp) --corner tt || status=1; \
 	done; exit $$status
 
 # datasheet plots from the last signoff run
-plots:
+plots: venv
 	$(PYTHON) -m faitrim.plots
 
 clean:
