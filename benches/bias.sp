@@ -1,8 +1,9 @@
 bias: output currents, analog_ok thresholds and start-up from 0 V
-* Each output pin is held at its consumer's operating voltage by a source that reads the current.
+* Each output drives its consumer's input devices.
 * The temperature sweep of iflat is a .dc temp sweep inside this deck.
 
-xbias vdda 0 vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias
+xbias vdda 0 vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias_ok bias
+cbias_ok bias_ok 0 20f
 vsupply supply 0 dc {vdd} pwl(0 0 1u {vdd})
 rsupply supply vdda 10
 vdigital digital 0 dc {vddd} pwl(0 0 1u {vddd})
@@ -11,12 +12,42 @@ cload analog_ok 0 20f
 * half of VDDA, the logic threshold at which analog_ok (a VDDA-domain signal) is read in every sweep
 ehalf half 0 vdda 0 0.5
 
-vcore icore 0 1.5
-vota iota 0 1.6
-vflat iflat 0 2.0
-vpwl1 ipwl1 0 1.9
-vpwl2 ipwl2 0 1.9
-vlatch ilatch 0 1.5
+* next-stage loads, each behind a 0 V source that reads its current
+* icore: the core's cascode-gate chain (step resistor, emitter follower, VB switch)
+vcore icore icore_load 0
+xrstep icore_load chain_s 0 rppd w=0.5u l=1130u
+xmpf chain_m emitter chain_s chain_s sg13_hv_pmos w=8u l=1u
+xmsns chain_m base 0 0 sg13_hv_nmos w=2u l=1u
+xcasc1 cascode1 icore_load 0 0 sg13_hv_nmos w=10u l=1u
+xcasc2 cascode2 icore_load 0 0 sg13_hv_nmos w=10u l=1u
+vemitter emitter 0 0.32
+vbase base 0 1.0
+vcascode cascode1 0 0.7
+vcascode2 cascode2 0 0.7
+
+* iota: the amplifier's tail diode
+vota iota iota_load 0
+xota_diode iota_load iota_load 0 0 sg13_hv_nmos w=4u l=4u
+
+* iflat: the trim DAC's reference diode
+vflat iflat iflat_load 0
+xflat_diode iflat_load iflat_load 0 0 sg13_hv_nmos w=20u l=8u ng=10
+
+* ipwl1 and ipwl2: the curvature cells at mid code, node A and the taps at their 27 C values
+vpwl1 ipwl1 ipwl1_load 0
+vpwl2 ipwl2 ipwl2_load 0
+xpwl1 vdda 0 node_a tap1 ipwl1_load lo lo lo lo hi hi hi hi hi lo pwl
+xpwl2 vdda 0 node_a tap2 ipwl2_load lo lo lo lo hi hi hi hi hi lo pwl
+vnode_a node_a 0 0.30
+vtap1 tap1 0 0.28
+vtap2 tap2 0 0.33
+vlo lo 0 0
+vhi hi 0 {vdd}
+
+* ilatch: the comparator's switch and reference diode while cal is high
+vlatch ilatch ilatch_load 0
+xlatch_switch ilatch_load vdda latch_bias 0 sg13_hv_nmos w=1u l=0.5u
+xlatch_diode latch_bias latch_bias 0 0 sg13_hv_nmos w=10u l=4u ng=10
 
 .control
 * operating point

@@ -1,4 +1,4 @@
-loop: loop gain of the reference, opened at the divider top with 5 pF on VREF
+loop: loop gain of the reference at the divider top with 5 pF on VREF
 .include inc/codes.inc
 .include inc/closed.inc
 
@@ -9,17 +9,21 @@ xdut vdda vddd 0 vref vsense
 + cal eq lclk half dac_0 dac_1 dac_2 dac_3 dac_4 dac_5 comp trip aok faitrim_analog
 cload vref 0 5p
 
-* The inductor closes the loop for the operating point and opens it for AC, where the
-* capacitor injects the test signal into the divider top.
-lbreak vref vsense 1e9
-cinject inject vsense 1
-vinject inject 0 dc 0 ac 1
+* Middlebrook's double injection at the divider top, where VREF keeps its divider load: a series
+* source for the voltage loop gain, then a shunt current into vsense for the current loop gain.
+vinject vsense vref dc 0 ac 1
+iinject 0 vsense dc 0 ac 0
 
 .control
 * Sparse 1.3: with KLU the operating point stops at the unbiased dummy npn units
 option sparse
 ac dec 40 1 100meg
-let loopgain = -v(vref)/v(vsense)
+let tv = -v(vref)/v(vsense)
+alter @vinject[acmag] = 0
+alter @iinject[acmag] = 1
+ac dec 40 1 100meg
+let ti = i(vinject)/(1 - i(vinject))
+let loopgain = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let gain_db = db(loopgain)
 let phase_deg = cph(loopgain)*180/pi
 meas ac dc_gain_db find gain_db at=1

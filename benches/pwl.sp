@@ -4,8 +4,8 @@ pwl: slope added at VREF by each PWL cell, at the lowest and highest K code, wit
 * The difference of VREF between the sweeps is the cell's own contribution. The temperature sweeps
 * are .dc temp sweeps inside this deck.
 
-xbias vdda 0 vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias
-xcore vdda 0 vref vb a vt1 vt2 cp cn icore lo lo lo lo lo hi hi hi hi hi hi lo bgcore
+xbias vdda 0 vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias_ok bias
+xcore vdda 0 vref vb a vt1 vt2 cp cn icore lo lo lo lo lo lo hi hi hi hi hi hi lo bgcore
 xpwl1 vdda 0 a vt1pin ipwl1 ks ks ks ks ks ksb ksb ksb ksb ksb pwl
 xpwl2 vdda 0 a vt2pin ipwl2 ks ks ks ks ks ksb ksb ksb ksb ksb pwl
 xota vdda 0 cp cn vref y x iota iflat lo hi lo lo lo lo lo hi lo hi hi hi hi hi lo hi ota
@@ -31,7 +31,7 @@ vbitb bitb 0 dc {vdd}
 rbit bit ks 1k
 rbitb bitb ksb 1k
 
-.nodeset v(vref)=1.2 v(vb)=1.03
+.nodeset v(vref)=1.2 v(vb)=1.03 v(xcore.c1)=0.73 v(xcore.c2)=0.73 v(xcore.e)=0.32 v(icore)=1.59
 
 .control
 let first = 1

@@ -46,6 +46,14 @@ rslowin slowin 0 1g
 xslowload1 slowout 0 cparasitic C=30f
 xslowload2 slowoutb 0 cparasitic C=30f
 
+* gated up-shifter, input held high, en falls at 600 ns
+vga ga 0 {vdd}
+vgd gd 0 {vddd}
+vgen gen 0 pwl(0 {vdd} 600n {vdd} {600n+tedge} 0)
+xupg ga gd 0 gd gout goutb gen lsupg
+xgload1 gout 0 cparasitic C=30f
+xgload2 goutb 0 cparasitic C=30f
+
 * down-shifter with VDDA absent
 xdnoff 0 drived 0 offin offout lsdn
 roffin offin 0 1g $ input left floating
@@ -91,5 +99,12 @@ xoffload offout 0 cparasitic C=5f
 .meas tran lsup_out_vfloat_v find v(slowout) at=109u
 .meas tran lsup_outb_vfloat_v find v(slowoutb) at=109u
 .meas tran lsdn_out_novdda_v find v(offout) at=109u
+
+* gate
+.meas tran lsupg_open_v find v(gout) at=500n
+.meas tran lsupg_gated_v find v(gout) at=1u
+.meas tran lsupg_gatedb_v find v(goutb) at=1u
+.meas tran t_gate trig v(gen) val={vdd/2} fall=1 targ v(gout) val={vdd/2} fall=1
+.meas tran lsupg_gate_ns param='t_gate*1e9'
 
 .end

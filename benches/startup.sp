@@ -17,10 +17,16 @@ xdut vdda vddd 0 vref clk rst_n ready
 + faitrim
 cload vref 0 5p
 
-.save v(vref) v(ready)
+.save v(vref) v(ready) v(xdut.xanalog.xcore.c1) v(xdut.xanalog.xcore.e) v(xdut.xanalog.xcore.c2) v(xdut.xanalog.xcore.e2)
 .tran 20n {ramp+40u} 0 50n
 .meas tran vref_v avg v(vref) from={ramp+35u} to={ramp+40u}
 * READY must stay low with the clock idle. A find at the stop time fell outside the run by rounding
 * and printed no value with the 1 us ramp, so the highest level once the supplies are up is read instead.
 .meas tran ready_max_v max v(ready) from={ramp} to={ramp+39u}
+
+* power-up order: VREF overshoot and the npn pair's collector-emitter voltage from the first step
+.meas tran vref_peak_v max v(vref) from=0 to={ramp+40u}
+.meas tran vce_q1_max_v max par('v(xdut.xanalog.xcore.c1)-v(xdut.xanalog.xcore.e)') from=0 to={ramp+40u}
+.meas tran vce_q2_max_v max par('v(xdut.xanalog.xcore.c2)-v(xdut.xanalog.xcore.e2)') from=0 to={ramp+40u}
+.meas tran vce_max_v param='max(vce_q1_max_v, vce_q2_max_v)'
 .end

@@ -1,5 +1,5 @@
 * Brokaw core: 1:8 npn pair, cascoded collectors, R3/R4/R5 string, divider and core start-up
-.subckt bgcore vdda vss vref vb a vt1 vt2 cp cn icore
+.subckt bgcore vdda vss vref vb a vt1 vt2 cp cn icore hold
 + k0_0 k0_1 k0_2 k0_3 k0_4 k0_5 k0b_0 k0b_1 k0b_2 k0b_3 k0b_4 k0b_5
 
 * npn pair, Q1 on c1/e, Q2 (8 units) on c2/e2
@@ -30,6 +30,20 @@ xmsns m vb vss vss sg13_hv_nmos w=2u l=1u      $ opens the chain while VB is low
 * With VB low xmsns stops icore, s rises towards VDDA and xminj lifts VB. In operation s sits
 * near VB (the follower VSG against VBE), so xminj is off.
 xminj vdda s vb vss sg13_hv_nmos w=2u l=1u     $ start-up injector into VB
+
+* collector clamps
+* While VB is still low the chain is open and the cascode gate rises towards VDDA. Each clamp
+* then holds its collector within one VGS above VB, so Vce stays under VBE plus one VGS.
+* In operation the collectors sit about 0.27 V below VB and the clamps are off.
+xclamp1 c1 c1 vb vss sg13_hv_nmos w=10u l=1u $ wide, so its VGS stays near threshold at the 10 uA it may carry
+xclamp2 c2 c2 vb vss sg13_hv_nmos w=10u l=1u $ as xclamp1
+
+* power-up hold
+* While hold is high the cascode gate, and with it the start-up, is off, so the core waits for
+* a settled bias. The collectors are tied low as well, so that no node of the core floats.
+xholdcg icore hold vss vss sg13_hv_nmos w=1u l=1u $ takes the whole icore
+xholdc1 c1 hold vss vss sg13_hv_nmos w=1u l=1u
+xholdc2 c2 hold vss vss sg13_hv_nmos w=1u l=1u $ matched to xholdc1
 
 * divider, VB = 0.8635 VREF, taps at node A's value at 15 C and 70 C
 xrd1 vref vb vss rppd w=0.5u l=96.84u          $ 49.1 kOhm

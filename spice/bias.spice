@@ -1,5 +1,5 @@
 * Self-biased PTAT current bias with start-up, cascoded outputs and analog_ok
-.subckt bias vdda vss vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok
+.subckt bias vdda vss vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias_ok
 
 * PTAT loop, I = n VT ln(8) / rptat
 xmn1 vn vn vss vss sg13_hv_nmos w=20u l=2u    $ 1 uA deep in weak inversion
@@ -85,4 +85,15 @@ xmbn1 okrb okr vss vss sg13_hv_nmos w=1u l=1u $ buffer
 xmbp1 okrb okr vdda vdda sg13_hv_pmos w=2u l=1u $ twice the NMOS for a mid-rail threshold
 xmbn2 analog_ok okrb vss vss sg13_hv_nmos w=1u l=1u $ drives the down-shifter and its wire
 xmbp2 analog_ok okrb vdda vdda sg13_hv_pmos w=2u l=1u $ twice the NMOS
+
+* bias_ok = not (start or vdda_low), the reference's own power-good
+* It leaves VDDD out, so a loss of the logic supply never drops VREF.
+xmgn1 gokr start vss vss sg13_hv_nmos w=1u l=1u $ two-input NOR
+xmgn2 gokr vdda_low vss vss sg13_hv_nmos w=1u l=1u $ NOR input
+xmgp_1 gokr1 start vdda vdda sg13_hv_pmos w=2u l=1u $ two in series, so twice as wide
+xmgp_2 gokr vdda_low gokr1 vdda sg13_hv_pmos w=2u l=1u $ series PMOS of the NOR
+xmgbn1 gokrb gokr vss vss sg13_hv_nmos w=1u l=1u $ buffer
+xmgbp1 gokrb gokr vdda vdda sg13_hv_pmos w=2u l=1u
+xmgbn2 bias_ok gokrb vss vss sg13_hv_nmos w=1u l=1u
+xmgbp2 bias_ok gokrb vdda vdda sg13_hv_pmos w=2u l=1u
 .ends bias

@@ -5,11 +5,11 @@
 + cal eq lclk half dac_0 dac_1 dac_2 dac_3 dac_4 dac_5 comp trip aok
 
 * bias
-xbias vdda vss vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias
+xbias vdda vss vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias_ok bias
 
 * Brokaw core and divider
 * vsense is the divider top. The IP ties it to vref at the pin, and the loop bench opens it there.
-xcore vdda vss vsense vb a vt1 vt2 cp cn icore
+xcore vdda vss vsense vb a vt1 vt2 cp cn icore bias_okb
 + k0a_0 k0a_1 k0a_2 k0a_3 k0a_4 k0a_5 k0ab_0 k0ab_1 k0ab_2 k0ab_3 k0ab_4 k0ab_5 bgcore
 
 * curvature cells
@@ -19,6 +19,15 @@ xpwl2 vdda vss a vt2 ipwl2 k2a_0 k2a_1 k2a_2 k2a_3 k2a_4 k2ab_0 k2ab_1 k2ab_2 k2
 * error amplifier
 xota vdda vss cp cn vref y x iota iflat calg calgb
 + da_0 da_1 da_2 da_3 da_4 da_5 halfa dab_0 dab_1 dab_2 dab_3 dab_4 dab_5 halfab ota
+
+* power-up hold, until the bias runs and VDDA is above the detector threshold
+* Without it the second stage's wide PMOS conducts in weak inversion during the ramp, before
+* iota sinks anything, and VREF overshoots to about 1.55 V. The core is held too (bgcore).
+* The hold lets go over about 0.2 us, since an abrupt release stopped ngspice at slow_cold.
+xholdinvn bias_okb bias_ok vss vss sg13_hv_nmos w=0.5u l=10u $ weak, with xholdcap it releases in about 0.2 us
+xholdcap bias_okb vss cap_cmim w=26u l=26u
+xholdinvp bias_okb bias_ok vdda vdda sg13_hv_pmos w=2u l=0.5u
+xholdref vref bias_okb vss vss sg13_hv_nmos w=4u l=0.5u $ holds VREF near 0 V against the output stage
 
 * comparator, held copy of x and watchdog
 xlatch vdda vss y x cala calab eqa lclka ilatch calg calgb compa tripa latch
@@ -42,19 +51,21 @@ xupk2_3 vdda vddd vss k2_3 k2a_3 k2ab_3 lsup
 xupk2_4 vdda vddd vss k2_4 k2a_4 k2ab_4 lsup
 
 * calibration interface up
-xupcal vdda vddd vss cal cala calab lsup
-xupeq vdda vddd vss eq eqa eqab lsup
-xuplclk vdda vddd vss lclk lclka lclkab lsup
-xuphalf vdda vddd vss half halfa halfab lsup
-xupdac0 vdda vddd vss dac_0 da_0 dab_0 lsup
-xupdac1 vdda vddd vss dac_1 da_1 dab_1 lsup
-xupdac2 vdda vddd vss dac_2 da_2 dab_2 lsup
-xupdac3 vdda vddd vss dac_3 da_3 dab_3 lsup
-xupdac4 vdda vddd vss dac_4 da_4 dab_4 lsup
+* Gated by analog_ok, so that the analog side is in the logic's reset state (loop closed, latch
+* idle, DAC at mid code) whenever the logic may be unpowered.
+xupcal vdda vddd vss cal cala calab analog_ok lsupg
+xupeq vdda vddd vss eq eqa eqab analog_ok lsupg
+xuplclk vdda vddd vss lclk lclka lclkab analog_ok lsupg
+xuphalf vdda vddd vss half halfa halfab analog_ok lsupg
+xupdac0 vdda vddd vss dac_0 da_0 dab_0 analog_ok lsupg
+xupdac1 vdda vddd vss dac_1 da_1 dab_1 analog_ok lsupg
+xupdac2 vdda vddd vss dac_2 da_2 dab_2 analog_ok lsupg
+xupdac3 vdda vddd vss dac_3 da_3 dab_3 analog_ok lsupg
+xupdac4 vdda vddd vss dac_4 da_4 dab_4 analog_ok lsupg
 * The MSB goes up inverted and is taken from outb, so that a missing VDDD reads as mid code 32.
 xinvdac5n dac5b dac_5 vss vss sg13_lv_nmos w=0.42u l=0.13u $ core-cell inverter
 xinvdac5p dac5b dac_5 vddd vddd sg13_lv_pmos w=0.84u l=0.13u $ core-cell inverter
-xupdac5 vdda vddd vss dac5b dab_5 da_5 lsup
+xupdac5 vdda vddd vss dac5b dab_5 da_5 analog_ok lsupg
 
 * results down
 xdncomp vdda vddd vss compa comp lsdn
