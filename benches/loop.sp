@@ -5,7 +5,7 @@ loop: loop gain of the reference, opened at the divider top with 5 pF on VREF
 vdda vdda 0 dc {vdd}
 vddd vddd 0 dc {vddd}
 xdut vdda vddd 0 vref vsense
-+ k0_0 k0_1 k0_2 k0_3 k0_4 k0_5 k1_0 k1_1 k1_2 k1_3 k1_4 k2_0 k2_1 k2_2 k2_3 k2_4
++ k0_0 k0_1 k0_2 k0_3 k0_4 k0_5 k0_6 k0_7 k1_0 k1_1 k1_2 k1_3 k1_4 k2_0 k2_1 k2_2 k2_3 k2_4
 + cal eq lclk half dac_0 dac_1 dac_2 dac_3 dac_4 dac_5 comp trip aok faitrim_analog
 cload vref 0 5p
 

@@ -5,7 +5,7 @@ pwl: slope added at VREF by each PWL cell, at the lowest and highest K code, wit
 * are .dc temp sweeps inside this deck.
 
 xbias vdda 0 vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias
-xcore vdda 0 vref vb a vt1 vt2 cp cn icore lo lo lo lo lo hi hi hi hi hi hi lo bgcore
+xcore vdda 0 vref vb a vt1 vt2 cp cn icore lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi lo bgcore
 xpwl1 vdda 0 a vt1pin ipwl1 ks ks ks ks ks ksb ksb ksb ksb ksb pwl
 xpwl2 vdda 0 a vt2pin ipwl2 ks ks ks ks ks ksb ksb ksb ksb ksb pwl
 xota vdda 0 cp cn vref y x iota iflat lo hi lo lo lo lo lo hi lo hi hi hi hi hi lo hi ota
@@ -22,7 +22,7 @@ roff2 vdda vt2pin 1e12
 vsupply vdda 0 dc {vdd}
 vdigital vddd 0 dc {vddd}
 
-* static pins through 1 kOhm: K0 at 32, DAC at mid code with half low, loop closed
+* static pins through 1 kOhm: K0 at 128, DAC at mid code with half low, loop closed
 vhigh high 0 dc {vdd}
 rhigh high hi 1k
 rlow lo 0 1k

@@ -2,7 +2,7 @@
 
 from . import design
 
-CODE_PINS = [f"k0_{bit}" for bit in range(6)] + [f"k1_{bit}" for bit in range(5)] + [f"k2_{bit}" for bit in range(5)]
+CODE_PINS = [f"k0_{bit}" for bit in range(8)] + [f"k1_{bit}" for bit in range(5)] + [f"k2_{bit}" for bit in range(5)]
 DAC_PINS = [f"dac_{bit}" for bit in range(6)]
 PORTS = ["vdda", "vddd", "vss", "vref", "vref", *CODE_PINS, "cal", "eq", "lclk", "half", *DAC_PINS, "comp", "trip", "aok"]
 

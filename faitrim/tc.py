@@ -60,11 +60,14 @@ def settled_points(bench, name, points):
 
 
 def trim_readings(bench):
-    """VREF at the three trim temperatures for the start codes and one step of each code."""
+    """VREF at the three trim temperatures for the start codes and one step of each code, and
+    the untrimmed VREF at 27 C."""
     points = [(f"r{index}_{point}", codes, temp) for index, codes in enumerate(trim.code_sets())
               for point, temp in enumerate(design.T_TRIM)]
+    points.append(("untrimmed", design.START, design.T_NOMINAL))
     results, retried = settled_points(bench, "trim", points)
     print(f"trim_retried_points = {retried}")
+    print(f"vref_untrimmed_v = {results['untrimmed']['vref']:.6f}")
     readings = [[results[f"r{index}_{point}"]["vref"] for point in range(3)] for index in range(4)]
     return np.array(design.T_TRIM), np.array(readings)
 

@@ -1,19 +1,22 @@
 * Brokaw core: 1:8 npn pair, cascoded collectors, R3/R4/R5 string, divider and core start-up
 .subckt bgcore vdda vss vref vb a vt1 vt2 cp cn icore
-+ k0_0 k0_1 k0_2 k0_3 k0_4 k0_5 k0b_0 k0b_1 k0b_2 k0b_3 k0b_4 k0b_5
++ k0_0 k0_1 k0_2 k0_3 k0_4 k0_5 k0_6 k0_7 k0b_0 k0b_1 k0b_2 k0b_3 k0b_4 k0b_5 k0b_6 k0b_7
 
-* npn pair, Q1 on c1/e, Q2 (8 units) on c2/e2
+* npn pair, Q1 (4 units) on c1/e, Q2 (32 units) on c2/e2
 xarray c1 c2 vb e e2 vss npn_array
 xr3 e2 e vss rppd w=2u l=84.97u                $ 10.88 kOhm, delta VBE = VT ln 8 at 5 uA
 
-* R4 is the K0 trim alone, about 2.1 kOhm at code 32 and 47 Ohm (1.5 uV/K at VREF) a step
-xk0_0 e r4_1 k0_0 k0b_0 vdda vss trimres r=56.25 rw=10u wn=155u  $ LSB, switch Ron is 0.2 r at every weight
-xk0_1 r4_1 r4_2 k0_1 k0b_1 vdda vss trimres r=112.5 rw=10u wn=77u
-xk0_2 r4_2 r4_3 k0_2 k0b_2 vdda vss trimres r=225 rw=4u wn=39u
-xk0_3 r4_3 r4_4 k0_3 k0b_3 vdda vss trimres r=450 rw=4u wn=19.3u
-xk0_4 r4_4 r4_5 k0_4 k0b_4 vdda vss trimres r=900 rw=2u wn=9.7u
-xk0_5 r4_5 a k0_5 k0b_5 vdda vss trimres r=1800 rw=2u wn=4.8u    $ MSB
-xr5 a vss vss rppd w=1u l=117u                 $ 30 kOhm, node A at about 0.30 V
+* R4 is the K0 trim alone, about 6.4 kOhm at code 128 and 45 Ohm (0.55 mV at VREF at 27 C) a step.
+* Every switch has Ron = 0.05 r, so the switches' positive TC stays a small part of R4 and of a step.
+xk0_0 e r4_1 k0_0 k0b_0 vdda vss trimres r=47.37 rw=10u wn=736u  $ LSB
+xk0_1 r4_1 r4_2 k0_1 k0b_1 vdda vss trimres r=94.74 rw=10u wn=368u
+xk0_2 r4_2 r4_3 k0_2 k0b_2 vdda vss trimres r=189.47 rw=4u wn=184u
+xk0_3 r4_3 r4_4 k0_3 k0b_3 vdda vss trimres r=378.95 rw=4u wn=92u
+xk0_4 r4_4 r4_5 k0_4 k0b_4 vdda vss trimres r=757.89 rw=2u wn=46u
+xk0_5 r4_5 r4_6 k0_5 k0b_5 vdda vss trimres r=1515.8 rw=2u wn=23u
+xk0_6 r4_6 r4_7 k0_6 k0b_6 vdda vss trimres r=3031.6 rw=2u wn=11.5u
+xk0_7 r4_7 a k0_7 k0b_7 vdda vss trimres r=6063.2 rw=2u wn=5.75u   $ MSB
+xr5 a vss vss rppd w=1u l=115.6u              $ 29.5 kOhm, node A at about 0.29 V, K0 near 128 at tt
 
 * collector cascodes and loads
 xmc1 cp icore c1 vss sg13_hv_nmos w=10u l=1u       $ 5 uA, holds Vce of Q1
@@ -31,11 +34,11 @@ xmsns m vb vss vss sg13_hv_nmos w=2u l=1u      $ opens the chain while VB is low
 * near VB (the follower VSG against VBE), so xminj is off.
 xminj vdda s vb vss sg13_hv_nmos w=2u l=1u     $ start-up injector into VB
 
-* divider, VB = 0.8635 VREF, taps at node A's value at 15 C and 70 C
-xrd1 vref vb vss rppd w=0.5u l=96.84u          $ 49.1 kOhm
-xrd2 vb vt2 vss rppd w=0.5u l=408.7u          $ 206.9 kOhm
-xrd3 vt2 vt1 vss rppd w=0.5u l=32.87u          $ 16.8 kOhm
-xrd4 vt1 vss vss rppd w=0.5u l=172.1u          $ 87.2 kOhm
+* divider, VB = 0.862 VREF, taps at node A's value at 15 C and 70 C
+xrd1 vref vb vss rppd w=0.5u l=97.90u          $ 49.7 kOhm, sets VREF at 1.2 V
+xrd2 vb vt2 vss rppd w=0.5u l=409.50u          $ 207.3 kOhm
+xrd3 vt2 vt1 vss rppd w=0.5u l=34.16u          $ 17.4 kOhm
+xrd4 vt1 vss vss rppd w=0.5u l=168.84u         $ 85.6 kOhm
 xcvt1 vt1 vss cap_cmim w=20u l=20u             $ filters the PWL pair kick
 xcvt2 vt2 vss cap_cmim w=20u l=20u             $ filters the PWL pair kick
 

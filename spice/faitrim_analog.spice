@@ -1,7 +1,7 @@
 * faitrim analog top cell: reference loop, calibration comparator and level shifters
 
 .subckt faitrim_analog vdda vddd vss vref vsense
-+ k0_0 k0_1 k0_2 k0_3 k0_4 k0_5 k1_0 k1_1 k1_2 k1_3 k1_4 k2_0 k2_1 k2_2 k2_3 k2_4
++ k0_0 k0_1 k0_2 k0_3 k0_4 k0_5 k0_6 k0_7 k1_0 k1_1 k1_2 k1_3 k1_4 k2_0 k2_1 k2_2 k2_3 k2_4
 + cal eq lclk half dac_0 dac_1 dac_2 dac_3 dac_4 dac_5 comp trip aok
 
 * bias
@@ -10,7 +10,7 @@ xbias vdda vss vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias
 * Brokaw core and divider
 * vsense is the divider top. The IP ties it to vref at the pin, and the loop bench opens it there.
 xcore vdda vss vsense vb a vt1 vt2 cp cn icore
-+ k0a_0 k0a_1 k0a_2 k0a_3 k0a_4 k0a_5 k0ab_0 k0ab_1 k0ab_2 k0ab_3 k0ab_4 k0ab_5 bgcore
++ k0a_0 k0a_1 k0a_2 k0a_3 k0a_4 k0a_5 k0a_6 k0a_7 k0ab_0 k0ab_1 k0ab_2 k0ab_3 k0ab_4 k0ab_5 k0ab_6 k0ab_7 bgcore
 
 * curvature cells
 xpwl1 vdda vss a vt1 ipwl1 k1a_0 k1a_1 k1a_2 k1a_3 k1a_4 k1ab_0 k1ab_1 k1ab_2 k1ab_3 k1ab_4 pwl
@@ -30,6 +30,8 @@ xupk0_2 vdda vddd vss k0_2 k0a_2 k0ab_2 lsup
 xupk0_3 vdda vddd vss k0_3 k0a_3 k0ab_3 lsup
 xupk0_4 vdda vddd vss k0_4 k0a_4 k0ab_4 lsup
 xupk0_5 vdda vddd vss k0_5 k0a_5 k0ab_5 lsup
+xupk0_6 vdda vddd vss k0_6 k0a_6 k0ab_6 lsup
+xupk0_7 vdda vddd vss k0_7 k0a_7 k0ab_7 lsup
 xupk1_0 vdda vddd vss k1_0 k1a_0 k1ab_0 lsup
 xupk1_1 vdda vddd vss k1_1 k1a_1 k1ab_1 lsup
 xupk1_2 vdda vddd vss k1_2 k1a_2 k1ab_2 lsup

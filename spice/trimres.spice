@@ -3,8 +3,8 @@
 
 * The length drops the two contact heads (about 74 ohm um together) so that r is the
 * segment's own value. 256 ohm/sq sits a little under the kit's nominal 260: a DC op at tt and
-* 27 C gives the segments of this design 0.3 % (154.88k, 0.5 um wide) to 1.1 % (1800, 2 um wide)
-* above r, and K0's weights within 0.5 % of each other. The trim search takes up the absolute error.
+* 27 C gave segments 0.3 % (154.88k, 0.5 um wide) to 1.1 % (1800, 2 um wide) above r. The trim
+* search takes up the absolute error.
 xr a b vss rppd w={rw} l={(r - 7.4e-5/rw)*(rw + 6e-9)/256}  $ segment, in while bit is high
 
 * The parent scales wn with 1/r so that every switch has the same Ron/r and the weights stay binary.

@@ -47,4 +47,5 @@ def test_fit_refuses_bad_readings(bad):
 
 def test_range_ends_are_flagged():
     assert trim.at_range_end((0, 16, 31)) == ["k0", "k2"]
-    assert trim.at_range_end((32, 16, 16)) == []
+    assert trim.at_range_end(design.START) == []
+    assert trim.at_range_end((255, 16, 16)) == ["k0"]

@@ -14,11 +14,11 @@ StrongARM latch nulls the OTA's offset before READY is raised. The analog part r
    +------ bias -------+ PTAT and flat currents           RL      RL
    | start-up branch   |-------------+              CP ----+       +---- CN
    | analog_ok --------|---> FSM reset             cascode |       | cascode
-   +-------------------+                                   Q1     Q2 (8x)
+   +-------------------+                                   Q1 x4  Q2 x32
  VREF <-+-- OTA stage 2 <-S2-- stage 1 (Y) <-- IN+=CP       |      R3
         |    | Miller C       | trim DAC      IN-=CN       +--E---+
         |    |                +--> StrongARM --> FSM (d_cosim)   R4 (K0 trim)
-        +-- divider --> VB (bases, 0.87 VREF)           A (PTAT) -+-- R5 -- VSS
+        +-- divider --> VB (bases, 0.86 VREF)           A (PTAT) -+-- R5 -- VSS
                    +--> VT2 --> PWL2 --+                          ^
                    +--> VT1 --> PWL1 --+---- sourced current -----+
 ```
@@ -34,7 +34,7 @@ StrongARM latch nulls the OTA's offset before READY is raised. The analog part r
 | CLK | input | VDDD | 2 MHz calibration clock, may be idle |
 | RST_N | input | VDDD | low holds the loop closed; calibration starts when it is released. Hold it low until VDDA is in range and steady |
 | READY | output | VDDD | high once calibration is done and VREF has settled |
-| K0[5:0] | input | VDDD, static | PTAT slope (R4) |
+| K0[7:0] | input | VDDD, static | PTAT slope (R4) |
 | K1[4:0], K2[4:0] | input | VDDD, static | slope added above 15 C and above 70 C |
 
 The FSM is held in reset while RST_N is low, while the bias is not running or VDDA is below about
