@@ -38,6 +38,9 @@ def settled_points(bench, name, points):
                         decks.alter_codes(codes, vddd), f"tran 20n {stop} 0 100n"]
             control += [f"meas tran {label}_{key} avg v({node}) from={start} to={stop}" for key, node in nodes.items()]
             control.append("destroy all")
+        # Batch ngspice exits 1 when the deck's last transient stalls, so the control block quits
+        # with 0 and each point is judged by its own measure window below.
+        control.append("quit 0")
         body = "\n".join([decks.analog_dc(todo[0][1]), ".control", *control, ".endc"])
         text, values = bench.run(f"{name}_{attempt}", body, minutes=30, tolerate=(STALL, r"measure"))
         failed = []
