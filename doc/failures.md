@@ -17,6 +17,32 @@ and one point of 34 still stalled at -30 C. The npn units dissipate about 2 uW e
 self-heating is far below a millikelvin. The array sets `selft=0` with that reason beside it, and
 the tc bench runs a stalled point once more with a 3 us ramp.
 
+**Q1 as one npn13G2 unit could not be trimmed.** The kit draws the area of every npn13G2
+instance on its own (about 10 % sigma) whatever its Nx, so Q1 as one instance against eight of Q2
+carried about 10.6 % of ratio error, 2.8 mV of delta VBE at 27 C and 20 to 30 mV at VREF, while
+the 6-bit K0 reached about 17 mV either way. Over seven mismatch samples at tt the trimmed tc went
+from 2.0 to 88 ppm/C, three samples over the limit, and five ended with K0 at an end of its range. Q1 and Q2 are now 4 and 32 instances
+in a common centroid, and K0 has 8 bits at the same step. Over 10 samples at tt the untrimmed VREF
+at 27 C spreads from 1.1853 to 1.2156 V (sigma 10.3 mV, about 19 K0 steps), K0 lands between 97
+and 157, and the trimmed tc is 1.30 to 3.23 ppm/C with no code at an end of its range (schematic,
+`signoff sim signoff/faitrim.toml tc --corner tt --samples 10`, run build/run_tc_mm10).
+
+**The 4:32 npn array moved the core off its trim range.** With Q1 split into four units and
+nothing else changed, Q1 ran at a quarter of its former current density, so its VBE fell by about
+VT ln 4 (36 mV at 27 C) and fell faster with temperature. The tc bench at tt then left every code
+at an end of its range (K0 63, K1 31, K2 31) and gave 78.6 ppm/C (schematic, `signoff sim
+signoff/faitrim.toml tc --corner tt`, run build/run_tc_base). R5 and K0's ladder now give a PTAT
+gain of about 6.6 at code 128, and the divider was tapped again for 1.2 V and for node A's new
+values at 15 C and 70 C.
+
+**K0's switches bent the trimmed curve.** The first 8-bit K0 kept switches of 0.2 times their
+segment, which left 2.9 kOhm of MOS channel in R4 at mid code. Its positive TC added a convex bow
+of the kind the PWL cells are there to give, so the search at tt chose K1 = 2 and K2 = 0, an end of
+its range, for 2.90 ppm/C (schematic, same command, run build/run_tc_tt1). The switches are now
+0.05 times their segment (about 0.6 kOhm in all). With R5 set again for them, the tc bench at tt
+chooses K0 = 128, K1 = 17 and K2 = 13 and gives 0.92 ppm/C at 1.1998 V (run build/run_tc_tt2);
+slow_cold gives 1.69 ppm/C and fast_hot 1.15 ppm/C (run build/run_tc_corners).
+
 ## Error amplifier and comparator
 
 **Comparator kickback.** When lclk rose, the StrongARM kicked y (0.1 pF) by about -87 mV while the
@@ -74,6 +100,13 @@ array. The clear was taken out again, and the case stays open until the core's p
 stops ngspice at slow_cold.
 
 ## Simulation time and convergence
+
+**A stalled last point stopped the tc bench.** The tc bench's trim deck gained a last point (the
+untrimmed VREF at 27 C). At tt without mismatch that point's ramp stalled at 1.8 us in node c2,
+and batch ngspice then exits 1 with "no simulations run", so the bench failed where it should have
+retried the point with the slower ramp (run build/run_tc_mm10, `signoff sim signoff/faitrim.toml tc
+--corner tt --samples 10`). Both decks of the bench now end their control block with `quit 0`, and
+every point is still judged by its own measure window.
 
 **Whole-circuit transient at 300 s of CPU.** The calibration run took about 300 s at tt, three
 times its budget. XSPICE had cut trtol to 1 for the whole circuit because d_cosim is in it, which
