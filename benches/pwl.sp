@@ -3,9 +3,12 @@ pwl: slope added at VREF by each PWL cell, at the lowest and highest K code, wit
 * cell is turned off by raising that resistor to 1 TOhm and tying the pin to VDDA through 1 Ohm.
 * The difference of VREF between the sweeps is the cell's own contribution. The temperature sweeps
 * are .dc temp sweeps inside this deck.
+* Each sweep starts at 30 C and runs down and then up, and the two halves are joined into one
+* vector from -40 to 125 C. The operating point at -40 C or 125 C is not found from scratch
+* with the collector clamps in the core, so every sweep begins where it converges.
 
 xbias vdda 0 vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias_ok bias
-xcore vdda 0 vref vb a vt1 vt2 cp cn icore lo lo lo lo lo lo hi hi hi hi hi hi lo bgcore
+xcore vdda 0 vref vb a vt1 vt2 cp cn icore lo lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi lo bgcore
 xpwl1 vdda 0 a vt1pin ipwl1 ks ks ks ks ks ksb ksb ksb ksb ksb pwl
 xpwl2 vdda 0 a vt2pin ipwl2 ks ks ks ks ks ksb ksb ksb ksb ksb pwl
 xota vdda 0 cp cn vref y x iota iflat lo hi lo lo lo lo lo hi lo hi hi hi hi hi lo hi ota
@@ -22,7 +25,7 @@ roff2 vdda vt2pin 1e12
 vsupply vdda 0 dc {vdd}
 vdigital vddd 0 dc {vddd}
 
-* static pins through 1 kOhm: K0 at 32, DAC at mid code with half low, loop closed
+* static pins through 1 kOhm: K0 at 128, DAC at mid code with half low, loop closed
 vhigh high 0 dc {vdd}
 rhigh high hi 1k
 rlow lo 0 1k
@@ -31,22 +34,48 @@ vbitb bitb 0 dc {vdd}
 rbit bit ks 1k
 rbitb bitb ksb 1k
 
-.nodeset v(vref)=1.2 v(vb)=1.03 v(xcore.c1)=0.73 v(xcore.c2)=0.73 v(xcore.e)=0.32 v(icore)=1.59
+.nodeset v(vref)=1.2 v(vb)=1.03
 
 .control
 let first = 1
 * Figures are kept in shell variables because each sweep opens a new plot.
 foreach setting min max
-  dc temp -40 125 5
-  let both = v(vref)
+  dc temp 30 -40 -5
+  let down_vref = v(vref)
+  let down_a = v(a)
+  let down_vt1 = v(vt1)
+  let down_vt2 = v(vt2)
+  set downplot = $curplot
+  dc temp 30 125 5
+  let both = vector(34)
+  let node_a = vector(34)
+  let tap1 = vector(34)
+  let tap2 = vector(34)
+  let k = 0
+  while k < 34
+    if k < 14
+      let j = 14 - k
+      let both[k] = {$downplot}.down_vref[j]
+      let node_a[k] = {$downplot}.down_a[j]
+      let tap1[k] = {$downplot}.down_vt1[j]
+      let tap2[k] = {$downplot}.down_vt2[j]
+    else
+      let j = k - 14
+      let both[k] = v(vref)[j]
+      let node_a[k] = v(a)[j]
+      let tap1[k] = v(vt1)[j]
+      let tap2[k] = v(vt2)[j]
+    end
+    let k = k + 1
+  end
   set bothplot = $curplot
   let supply = v(vdda)[0]
   set supply = $&supply
   let vref_27c = both[13] + 0.4*(both[14] - both[13])
   set vref_27c = $&vref_27c
   * knees, where node A crosses each threshold with both cells on
-  let excess1 = v(a) - v(vt1)
-  let excess2 = v(a) - v(vt2)
+  let excess1 = node_a - tap1
+  let excess2 = node_a - tap2
   let k = 0
   let t1 = 0
   let t2 = 0
@@ -72,8 +101,22 @@ foreach setting min max
   * cell 1 off, index 0 is -40 C, 8 is 0 C, 14 is 30 C, 23 is 75 C and 33 is 125 C
   alter rsel1 = 1e12
   alter roff1 = 1
-  dc temp -40 125 5
-  let added1 = {$bothplot}.both - v(vref)
+  dc temp 30 -40 -5
+  let down_vref = v(vref)
+  set downplot = $curplot
+  dc temp 30 125 5
+  let added1 = vector(34)
+  let k = 0
+  while k < 34
+    if k < 14
+      let j = 14 - k
+      let added1[k] = {$bothplot}.both[k] - {$downplot}.down_vref[j]
+    else
+      let j = k - 14
+      let added1[k] = {$bothplot}.both[k] - v(vref)[j]
+    end
+    let k = k + 1
+  end
   let s1 = (added1[33] - added1[14])/95*1e6
   let s1_low = (added1[23] - added1[14])/45*1e6
   let s1_high = (added1[33] - added1[23])/50*1e6
@@ -88,8 +131,22 @@ foreach setting min max
   * cell 2 off, index 18 is 50 C, 25 is 85 C and 29 is 105 C
   alter rsel2 = 1e12
   alter roff2 = 1
-  dc temp -40 125 5
-  let added2 = {$bothplot}.both - v(vref)
+  dc temp 30 -40 -5
+  let down_vref = v(vref)
+  set downplot = $curplot
+  dc temp 30 125 5
+  let added2 = vector(34)
+  let k = 0
+  while k < 34
+    if k < 14
+      let j = 14 - k
+      let added2[k] = {$bothplot}.both[k] - {$downplot}.down_vref[j]
+    else
+      let j = k - 14
+      let added2[k] = {$bothplot}.both[k] - v(vref)[j]
+    end
+    let k = k + 1
+  end
   let s2 = (added2[33] - added2[25])/40*1e6
   let s2_low = (added2[29] - added2[25])/20*1e6
   let s2_high = (added2[33] - added2[29])/20*1e6
