@@ -9,10 +9,14 @@ BASE_PYTHON ?= python3
 PYTHON = $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS = build/layout/npn_array.gds
+
 RTL_SOURCES = rtl/faitrim_cal.sv
 COSIM_SOURCES = $(RTL_SOURCES) benches/inc/faitrim_cal_cosim.sv
 
-.PHONY: all rtl venv trim settle test signoff review plots clean
+.PHONY: all rtl venv layout snapshots trim settle test signoff review plots clean
 
 # main job: trim search and the whole reference at the typical corner
 all: trim settle
@@ -31,6 +35,21 @@ build/rtl/faitrim_cal.vvp: $(COSIM_SOURCES)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -s faitrim_cal_cosim -o $@ $(COSIM_SOURCES)
 
+# the drawn core: Magic writes each GDS from its script
+layout: $(LAYOUTS)
+
+# Magic stops reading a script at its first error and still exits 0, so the GDS is
+# removed first and must exist afterwards.
+build/layout/%.gds: layout/%.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# pictures of the drawn core in doc/
+snapshots: layout venv
+	$(PYTHON) layout/snapshot.py
+
 trim: venv
 	$(SIGNOFF) sim $(CONFIG) tc --corner tt
 
@@ -42,7 +61,7 @@ test: rtl venv
 	$(MAKE) signoff
 
 # every configuration, whole; the verdict is the last line
-signoff: rtl venv
+signoff: rtl venv layout
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; \
