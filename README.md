@@ -79,18 +79,59 @@ samples at each corner.
 
 "Stalled" marks a run in which ngspice stopped with a timestep too small during start-up
 (doc/failures.md, "Power-up ramps that stop in ngspice"); such a run gives no figure, so its row stays
-open. The Python model, the logic's bench and flow and the drawn core are not built
-yet, so their rows are open.
+open. The Python model and the logic's bench and flow are not built yet, so their rows are
+open.
 
 The trimmed curves and the power-up with calibration are in doc/vref_temperature.png and
 doc/power_up.png (`make plots` after a sign-off run). Rows of the specification that are not met
-yet, and the parts not built yet (the Python model, the FSM bench and flow, the drawn core and its
-rule script, the planted faults), are listed in signoff/pending with their reasons.
+yet, and the parts not built yet (the Python model, the FSM bench and flow, three of the four
+planted faults), are listed in signoff/pending with their reasons.
+
+## Drawn core
+
+The npn array and the amplifier's input stage are drawn by Magic Tcl scripts in layout/.
+`make layout` writes their GDS to build/layout/, and `make snapshots` draws doc/npn_array.png and
+doc/ota_input.png from it. Each cell has its own configuration of kind analog, in which signoff
+runs the kit's DRC deck, matches the layout against the schematic with Magic and netgen, and
+simulates one row on the extracted netlist.
+
+npn_array places 64 of the kit's npn13G2 cells in an 8 x 8 grid: Q1's four units in the centre,
+the 32 Q2 units around them and 28 dummies on the edge. Neighbouring units overlap their substrate
+rings, every ring line between units is contacted and strapped to vss on Metal1, and a ptap ring
+runs around the array. Collector, emitter and base run along each row on Metal3 and are joined by
+Metal4 columns that end at the ports on the top edge.
+
+ota_input holds the input pair as ten 10u/2u fingers in the order D A B B A A B B A D (A for xinp,
+B for xinn, D a dummy), the 44 ladder units in one column with a dummy at each end, the 14 mirror
+units below them with their own end dummies, and the switches with the ladder's gate device in one
+NWell beside the column. The device sizes and counts are variables at the top of
+layout/ota_input.tcl, so the cell can be redrawn when the ladder changes.
+
+| cell | DRC markers | LVS | row on the extracted netlist | figure (20 mismatch samples at tt) |
+|---|---|---|---|---|
+| npn_array | 0 | 64 devices, 6 ports | npn_dvbe_sigma, at most 2 mV | 1.50 mV |
+| ota_input | 0 | 65 devices (parallel fingers as one), 22 ports | input_offset_sigma, at most 3 mV | 1.13 mV |
+
+These come from `signoff run signoff/npn_array.toml` and `signoff run signoff/ota_input.toml`.
+
+The kit's two latch-up and wide-metal rules are measured again by our own script, faitrim/rules.py,
+which reads both GDS files with KLayout's Python module (the `rules` bench). A substrate tie counts
+only where its pSD diffusion holds a contact under Metal1, and the distance is Euclidean, so the
+script is stricter than the kit's LU.b check, which takes any pSD diffusion. The farthest N+ area
+lies 6.83 um from a tie (in ota_input, near the pair) against the 20 um limit, and no wide line is
+too close to its neighbour (`signoff sim signoff/faitrim.toml rules --corner tt`, drawn layout). The
+planted layout fault tests/faults/npn_array_no_tie_lines.patch leaves out the tie lines between
+the npn units. The kit's LU.b check does not flag it, because the units' own rings are pSD
+diffusion without contacts, while the script reads 22.15 um and fails the row. The same slip also
+leaves the dummies' straps open, which LVS and the kit's Metal1 area rule report.
+
+The whole-circuit benches still simulate both cells from their schematics, because they reach them
+through listed parent cells (signoff/pending, row layout).
 
 ## Use
 
-The project needs ngspice 45 with its d_cosim library, Icarus Verilog, the IHP SG13G2 kit under
-`PDK_ROOT`, Python 3 with the packages in requirements.txt, and the sign-off command `signoff`,
+The project needs ngspice 45 with its d_cosim library, Icarus Verilog, Magic 8.3 for the drawn
+cells, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages in requirements.txt, and the sign-off command `signoff`,
 which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
@@ -109,7 +150,8 @@ need and calls `make test`. A whole sign-off run takes about 30 minutes on 8 cor
 | spice/ | one block a file, hand-written ngspice subcircuits |
 | rtl/ | the calibration FSM (SystemVerilog) |
 | benches/ | ngspice testbenches, with the d_cosim wrapper of the FSM in benches/inc/ and the review runs in benches/review/ |
-| faitrim/ | trim search, measurements and plots (Python) |
-| tests/ | pytest, with tests/cases/ for our own inputs |
+| faitrim/ | trim search, measurements, plots and the layout rule script (Python) |
+| layout/ | Magic Tcl scripts of the drawn cells, and the script that draws their pictures |
+| tests/ | pytest, with tests/cases/ for our own inputs and tests/faults/ for the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design failures and plots |
