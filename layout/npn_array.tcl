@@ -1,7 +1,6 @@
 # npn_array: 4 Q1 and 32 Q2 npn13G2 units in a 6 x 6 common centroid with a dummy ring
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/npn_array.tcl
 
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+set out build/layout
 file mkdir $out
 
 # The kit's own cell: Magic's npn generator gives GDS that the kit's deck refuses.

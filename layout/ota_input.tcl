@@ -1,5 +1,4 @@
 # ota_input: input pair, trim ladder with its mirror, and the steering switches
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ota_input.tcl
 
 # sizes of spice/ota_input.spice (um)
 set pair_w 10.0
@@ -20,7 +19,7 @@ set switch_l 0.5
 set gate_w 2.0
 set gate_l 10.0
 
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+set out build/layout
 file mkdir $out
 load ota_input -force
 units microns
