@@ -29,7 +29,8 @@ for _name in ("Metal2", "Metal3", "Metal4", "Metal5"):
 WIDE_RULES.append(("TopMetal2", 5.0, 50.0, 5.0))
 
 # N+ is sampled on a grid of this pitch (um). The distance to the ties changes by at most
-# the distance moved, so the reported figure adds half the grid diagonal and is never short.
+# the distance moved, so the figure adds the farthest any point can lie from a sample (half
+# the grid diagonal, or the whole diagonal beside a slanted edge) and is never short.
 SAMPLE_PITCH = 0.05
 
 
@@ -64,19 +65,26 @@ class Cell:
 
 
 def _samples(region, pitch):
-    """Grid points (dbu) that cover every box or trapezoid of the region to within the pitch."""
+    """Grid points (dbu) over every trapezoid of the region, and the farthest any point of the
+    region can lie from one of them."""
     chunks = []
+    reach = pitch / math.sqrt(2)
     for polygon in region.each():
         for piece in polygon.decompose_trapezoids():
             box = piece.bbox()
             xs = np.linspace(box.left, box.right, max(2, math.ceil(box.width() / pitch) + 1))
             ys = np.linspace(box.bottom, box.top, max(2, math.ceil(box.height() / pitch) + 1))
             grid = np.array(np.meshgrid(xs, ys)).reshape(2, -1).T
-            if piece.num_points() != 4 or not piece.is_box():
+            if not piece.is_box():
                 inside = [piece.inside(db.Point(int(round(x)), int(round(y)))) for x, y in grid]
                 grid = grid[np.array(inside, dtype=bool)]
+                for edge in piece.each_edge():
+                    steps = max(1, math.ceil(edge.length() / pitch))
+                    t = np.linspace(0.0, 1.0, steps + 1)[:, None]
+                    grid = np.vstack([grid, (1 - t) * [edge.x1, edge.y1] + t * [edge.x2, edge.y2]])
+                reach = pitch * math.sqrt(2)
             chunks.append(grid)
-    return np.concatenate(chunks)
+    return np.concatenate(chunks), reach
 
 
 def _distances(points, segments, chunk=20000):
@@ -114,14 +122,13 @@ def tie_distance(cell):
 
     outside = nplus - ties
     if outside.is_empty():
-        return 0.0, nplus.bbox().center()
-    pitch = SAMPLE_PITCH / cell.dbu
-    points = _samples(outside, pitch)
+        return 0.0, nplus.bbox().center().to_dtype(cell.dbu)
+    points, reach = _samples(outside, SAMPLE_PITCH / cell.dbu)
     segments = np.array([[e.x1, e.y1, e.x2, e.y2] for e in ties.edges().each()], dtype=float)
     distances = _distances(points, segments)
     worst = int(distances.argmax())
     place = db.DPoint(*(points[worst] * cell.dbu))
-    return (distances[worst] + pitch / math.sqrt(2)) * cell.dbu, place
+    return (distances[worst] + reach) * cell.dbu, place
 
 
 def wide_space_markers(cell):

@@ -72,6 +72,27 @@ def test_far_corner_of_long_diffusion_counts(tmp_path):
     assert place.x == pytest.approx(30.0, abs=0.05)
 
 
+def test_worst_point_inside_diffusion_within_ring(tmp_path):
+    # the centre of a 10 um square is farther from a surrounding ring than any corner
+    ring = tie(-13, -13, 13, -12) + tie(-13, 12, 13, 13) + tie(-13, -13, -12, 13) + tie(12, -13, 13, 13)
+    distance, place = rules.tie_distance(rules.Cell(write_gds(tmp_path / "ring.gds", nplus(-5, -5, 5, 5) + ring)))
+    assert distance == pytest.approx(12.0, abs=0.05)
+    assert abs(place.x) < 0.1 and abs(place.y) < 0.1
+
+
+def test_slanted_diffusion(tmp_path):
+    path = tmp_path / "slanted.gds"
+    layout = db.Layout()
+    top = layout.create_cell("top")
+    triangle = db.DPolygon([db.DPoint(0, 0), db.DPoint(4, 0), db.DPoint(0, 4)])
+    top.shapes(layout.layer(*rules.ACTIV)).insert(triangle)
+    for layer, box in tie(10, -1, 11, 5):
+        top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+    layout.write(str(path))
+    distance, _ = rules.tie_distance(rules.Cell(str(path)))
+    assert 10.0 <= distance <= 10.1
+
+
 def test_diffusion_in_nwell_is_not_measured(tmp_path):
     shapes = nplus(0, 0, 1, 1) + nplus(50, 0, 51, 1) + [(rules.NWELL, (49, -1, 52, 2))] + tie(5, 0, 6, 1)
     distance, _ = rules.tie_distance(rules.Cell(write_gds(tmp_path / "well.gds", shapes)))
