@@ -36,7 +36,7 @@ build/rtl/faitrim_cal.vvp: $(COSIM_SOURCES)
 	$(IVERILOG) -g2012 -Wall -s faitrim_cal_cosim -o $@ $(COSIM_SOURCES)
 
 # the drawn core: Magic writes each GDS from its script
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/layout/npn_array_pex.spice
 
 # Magic stops reading a script at its first error and still exits 0, so the GDS is
 # removed first and must exist afterwards.
@@ -45,6 +45,11 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# the npn array as simulated: Magic's extraction with the kit's self-heating off, as in the schematic
+build/layout/npn_array_pex.spice: build/layout/npn_array.gds spice/npn_array.spice faitrim/selft.py
+	$(SIGNOFF) extract signoff/npn_array.toml npn_array
+	python3 -m faitrim.selft build/extracted/npn_array.spice $@
 
 # pictures of the drawn core in doc/
 snapshots: layout venv

@@ -1,4 +1,5 @@
 loop: loop gain of the reference at the divider top with 5 pF on VREF
+.include inc/analog.inc
 .include inc/codes.inc
 .include inc/closed.inc
 

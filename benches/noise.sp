@@ -1,4 +1,5 @@
 noise: 0.1 to 10 Hz output noise of the closed loop at start codes
+.include inc/analog.inc
 .include inc/codes.inc
 .include inc/closed.inc
 

@@ -1,4 +1,5 @@
 faitrim amplifier input offset at mid code, amplifier alone in a follower loop
+.include inc/analog.inc
 
 * supply and bias stand-ins
 * Everything ramps up from 0 V, and the offset is read once the loop has settled. The ladder's

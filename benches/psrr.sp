@@ -1,4 +1,5 @@
 psrr: VDDA to VREF rejection of the closed loop at start codes
+.include inc/analog.inc
 .include inc/codes.inc
 .include inc/closed.inc
 

@@ -1,11 +1,13 @@
 pwl: slope added at VREF by each PWL cell, at the lowest and highest K code, with the real core loop
-* The threshold pin of each cell reaches its divider tap through a 1 Ohm bench resistor, and a
-* cell is turned off by raising that resistor to 1 TOhm and tying the pin to VDDA through 1 Ohm.
-* The difference of VREF between the sweeps is the cell's own contribution. The temperature sweeps
-* are .dc temp sweeps inside this deck.
-* Each sweep starts at 30 C and runs down and then up, and the two halves are joined into one
-* vector from -40 to 125 C. The operating point at -40 C or 125 C is not found from scratch
-* with the collector clamps in the core, so every sweep begins where it converges.
+.include inc/analog.inc
+* The threshold pin of each cell follows its divider tap, or sits 0.6 V above it to turn the cell
+* off, as the selector vsel moves (0 both on, 1 cell 1 off, 2 cell 2 off, and steps of 0.25 in
+* between). The pin is a gate, so the taps carry no bench load. The difference of VREF between
+* the settings is the cell's own contribution.
+* Each .dc sweeps vsel inside the temperature, from 30 C down to -40 C and from 30 C up to 125 C,
+* and the halves are joined into vectors from -40 to 125 C. Every point then starts from its
+* neighbour's solution. With collector clamps that the core once had, operating points found from
+* scratch at -40 C, or with a cell's pin at VDDA, failed in ngspice at slow_cold and fast_hot.
 
 xbias vdda 0 vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias_ok bias
 xcore vdda 0 vref vb a vt1 vt2 cp cn icore lo lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi lo bgcore
@@ -17,10 +19,9 @@ cload vref 0 5p
 * latch watchdog current, which the latch opens after calibration
 rilatch ilatch 0 1meg
 
-rsel1 vt1 vt1pin 1
-roff1 vdda vt1pin 1e12
-rsel2 vt2 vt2pin 1
-roff2 vdda vt2pin 1e12
+vsel sel 0 dc 0
+bpin1 vt1pin 0 v = v(vt1) + 0.6*(v(sel) < 1 ? v(sel) : 2 - v(sel))
+bpin2 vt2pin 0 v = v(vt2) + 0.6*(v(sel) > 1 ? v(sel) - 1 : 0)
 
 vsupply vdda 0 dc {vdd}
 vdigital vddd 0 dc {vddd}
@@ -34,41 +35,47 @@ vbitb bitb 0 dc {vdd}
 rbit bit ks 1k
 rbitb bitb ksb 1k
 
-.nodeset v(vref)=1.2 v(vb)=1.03
+.nodeset v(vref)=1.2
 
 .control
 let first = 1
 * Figures are kept in shell variables because each sweep opens a new plot.
 foreach setting min max
-  dc temp 30 -40 -5
+  dc vsel 0 2 0.25 temp 30 -40 -5
   let down_vref = v(vref)
   let down_a = v(a)
   let down_vt1 = v(vt1)
   let down_vt2 = v(vt2)
   set downplot = $curplot
-  dc temp 30 125 5
+  dc vsel 0 2 0.25 temp 30 125 5
   let both = vector(34)
+  let off1 = vector(34)
+  let off2 = vector(34)
   let node_a = vector(34)
   let tap1 = vector(34)
   let tap2 = vector(34)
+  * index k is -40 + 5k C, and each temperature holds nine settings
   let k = 0
   while k < 34
     if k < 14
-      let j = 14 - k
+      let j = 9*(14 - k)
       let both[k] = {$downplot}.down_vref[j]
+      let off1[k] = {$downplot}.down_vref[j+4]
+      let off2[k] = {$downplot}.down_vref[j+8]
       let node_a[k] = {$downplot}.down_a[j]
       let tap1[k] = {$downplot}.down_vt1[j]
       let tap2[k] = {$downplot}.down_vt2[j]
     else
-      let j = k - 14
+      let j = 9*(k - 14)
       let both[k] = v(vref)[j]
+      let off1[k] = v(vref)[j+4]
+      let off2[k] = v(vref)[j+8]
       let node_a[k] = v(a)[j]
       let tap1[k] = v(vt1)[j]
       let tap2[k] = v(vt2)[j]
     end
     let k = k + 1
   end
-  set bothplot = $curplot
   let supply = v(vdda)[0]
   set supply = $&supply
   let vref_27c = both[13] + 0.4*(both[14] - both[13])
@@ -98,25 +105,8 @@ foreach setting min max
   set t1 = $&t1
   set t2 = $&t2
 
-  * cell 1 off, index 0 is -40 C, 8 is 0 C, 14 is 30 C, 23 is 75 C and 33 is 125 C
-  alter rsel1 = 1e12
-  alter roff1 = 1
-  dc temp 30 -40 -5
-  let down_vref = v(vref)
-  set downplot = $curplot
-  dc temp 30 125 5
-  let added1 = vector(34)
-  let k = 0
-  while k < 34
-    if k < 14
-      let j = 14 - k
-      let added1[k] = {$bothplot}.both[k] - {$downplot}.down_vref[j]
-    else
-      let j = k - 14
-      let added1[k] = {$bothplot}.both[k] - v(vref)[j]
-    end
-    let k = k + 1
-  end
+  * cell 1's part, index 0 is -40 C, 8 is 0 C, 14 is 30 C, 23 is 75 C and 33 is 125 C
+  let added1 = both - off1
   let s1 = (added1[33] - added1[14])/95*1e6
   let s1_low = (added1[23] - added1[14])/45*1e6
   let s1_high = (added1[33] - added1[23])/50*1e6
@@ -125,28 +115,9 @@ foreach setting min max
   set s1 = $&s1
   set lin1 = $&lin1
   set below1 = $&below1
-  alter rsel1 = 1
-  alter roff1 = 1e12
 
-  * cell 2 off, index 18 is 50 C, 25 is 85 C and 29 is 105 C
-  alter rsel2 = 1e12
-  alter roff2 = 1
-  dc temp 30 -40 -5
-  let down_vref = v(vref)
-  set downplot = $curplot
-  dc temp 30 125 5
-  let added2 = vector(34)
-  let k = 0
-  while k < 34
-    if k < 14
-      let j = 14 - k
-      let added2[k] = {$bothplot}.both[k] - {$downplot}.down_vref[j]
-    else
-      let j = k - 14
-      let added2[k] = {$bothplot}.both[k] - v(vref)[j]
-    end
-    let k = k + 1
-  end
+  * cell 2's part, index 18 is 50 C, 25 is 85 C and 29 is 105 C
+  let added2 = both - off2
   let s2 = (added2[33] - added2[25])/40*1e6
   let s2_low = (added2[29] - added2[25])/20*1e6
   let s2_high = (added2[33] - added2[29])/20*1e6
@@ -155,8 +126,6 @@ foreach setting min max
   set s2 = $&s2
   set lin2 = $&lin2
   set below2 = $&below2
-  alter rsel2 = 1
-  alter roff2 = 1e12
 
   if first = 1
     echo "t1_c = $t1"
@@ -170,7 +139,7 @@ foreach setting min max
   echo "below1_{$setting}_uv = $below1"
   echo "below2_{$setting}_uv = $below2"
 
-  * all K bits high for the second pass, without a reset so that it starts from the last solution
+  * all K bits high for the second pass
   alter vbit dc = $supply
   alter vbitb dc = 0
   let first = 0

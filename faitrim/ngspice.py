@@ -7,6 +7,10 @@ from pathlib import Path
 
 from .measure import read_values
 
+ROOT = Path(__file__).resolve().parent.parent
+# the analog cell's hierarchy above the leaf cells that sign-off hands over
+HIERARCHY = [ROOT / "spice" / name for name in ("bgcore.spice", "ota.spice", "faitrim_analog.spice")]
+
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|"
                    r"timestep too small|no such command|unable to open input file|^undefined parameter", re.I | re.M)
 FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I | re.M)
@@ -29,7 +33,8 @@ class Bench:
     def run(self, name, body, minutes=20, tolerate=()):
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
-        deck.write_text(f"{name}\n.include \"{self.header}\"\n.include \"{self.netlist}\"\n{body}\n.end\n")
+        includes = "".join(f'.include "{path}"\n' for path in [self.header, self.netlist, *HIERARCHY])
+        deck.write_text(f"{name}\n{includes}{body}\n.end\n")
         self.runs += 1
         try:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True,

@@ -19,6 +19,8 @@ def include(bench, name):
     """An include file of the benches, with the files it includes in place and the logic's
     compiled model linked into the run folder."""
     text = (ROOT / "benches" / "inc" / name).read_text()
+    # the Bench's own header already includes the hierarchy
+    text = re.sub(r"^\.include\s+analog\.inc\s*$", "", text, flags=re.M)
     text = re.sub(r"^\.include\s+(\S+)\s*$", lambda match: include(bench, match[1]), text, flags=re.M)
 
     def link(match):

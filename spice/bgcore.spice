@@ -34,12 +34,14 @@ xmsns m vb vss vss sg13_hv_nmos w=2u l=1u      $ opens the chain while VB is low
 * near VB (the follower VSG against VBE), so xminj is off.
 xminj vdda s vb vss sg13_hv_nmos w=2u l=1u     $ start-up injector into VB
 
-* collector clamps
-* While VB is still low the chain is open and the cascode gate rises towards VDDA. Each clamp
-* then holds its collector within one VGS above VB, so Vce stays under VBE plus one VGS.
-* In operation the collectors sit about 0.27 V below VB and the clamps are off.
-xclamp1 c1 c1 vb vss sg13_hv_nmos w=10u l=1u $ wide, so its VGS stays near threshold at the 10 uA it may carry
-xclamp2 c2 c2 vb vss sg13_hv_nmos w=10u l=1u $ as xclamp1
+* cascode gate clamp
+* While VB is still low the chain is open and the cascode gate rises towards VDDA. Two diodes
+* hold it within about two VGS of VB, so the collectors stay near VB and Vce under BVCEO. In
+* operation the gate sits about 0.6 V above VB and the stack leaks nothing that VREF shows.
+* The clamp sits on the gate and not on the collectors: diodes from the collectors to VB left
+* the operating point unsolvable from scratch at slow_cold and fast_hot.
+xclamp1 icore icore cl vss sg13_hv_nmos w=2u l=1u
+xclamp2 cl cl vb vss sg13_hv_nmos w=2u l=1u
 
 * power-up hold
 * While hold is high the cascode gate, and with it the start-up, is off, so the core waits for

@@ -1,4 +1,5 @@
 * start-up from 0 V with the trim DAC held at one end by the testbench, loop closed
+.include ../../inc/analog.inc
 .include ../../inc/codes.inc
 
 vdda vdda 0 pwl(0 0 {ramp} {vdd})
