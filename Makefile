@@ -16,7 +16,7 @@ LAYOUTS = build/layout/npn_array.gds build/layout/ota_input.gds
 RTL_SOURCES = rtl/faitrim_cal.sv
 COSIM_SOURCES = $(RTL_SOURCES) benches/inc/faitrim_cal_cosim.sv
 
-.PHONY: all rtl venv layout snapshots trim settle test signoff review plots clean
+.PHONY: all rtl venv layout snapshots trim settle test signoff review crossings plots clean
 
 # main job: trim search and the whole reference at the typical corner
 all: trim settle
@@ -71,6 +71,15 @@ signoff: rtl venv layout
 	    $(SIGNOFF) run $$config || status=1; \
 	done; \
 	echo "Open items (signoff/pending):"; grep -v '^\s*$$' signoff/pending; exit $$status
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES = bias pwl dac loop latch shifters startup
+crossings: rtl venv layout
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner slow_cold --out build/crossings/slow_cold || status=1; \
+	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner fast_hot --at vdd=2.7 --out build/crossings/fast_hot_2v7 || status=1; \
+	$(SIGNOFF) sim crossings/faitrim.toml $(CROSSING_BENCHES) --corner ss_fast_passives,ff_slow_passives --out build/crossings/passives || status=1; \
+	exit $$status
 
 # every review run at the typical corner, one after the other
 review: rtl venv

@@ -1,5 +1,5 @@
-* Offset before the search and after calibration, read in a window that starts 1 us after READY
-* rises. The run stops with exit status 1, and prints no offset, when READY is not high by the
+* Offset before the search, read over the microsecond before cal rises, and after calibration,
+* read in a window that starts 1 us after READY rises. The run stops with exit status 1, and prints no offset, when READY is not high by the
 * end, falls again, or cal rises more than once (a restarted search).
 .control
 save v(vref) v(ready) v(vddd) v(xdut.cal) v(xdut.xanalog.cp) v(xdut.xanalog.cn)
@@ -48,8 +48,11 @@ if window_stop gt time[points-1]
   quit 1
 end
 
+* the offset before the search is read over the microsecond before cal rises
+meas tran t_cal when v(xdut.cal)=$&half rise=1
+let pre_start = t_cal - 1u
 let vdiff = v(xdut.xanalog.cp) - v(xdut.xanalog.cn)
-meas tran vdiff_pre avg vdiff from=5u to=6u
+meas tran vdiff_pre avg vdiff from=$&pre_start to=$&t_cal
 meas tran vdiff_post avg vdiff from=$&window_start to=$&window_stop
 meas tran vref_v avg v(vref) from=$&window_start to=$&window_stop
 let vos_pre_mv = vdiff_pre*1e3

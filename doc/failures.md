@@ -86,18 +86,16 @@ known, so the testbench reported false unknowns. The testbench uses a reduction 
 **Hot leakage of core devices in the shifters.** Thin-oxide inverters inside the shifters leaked 13
 to 15 nA at fast_hot. Thick-oxide devices there leak 2.6 nA at worst.
 
-**Shifters that hold a search when VDDD is lost (open).** An up-shifter keeps its state while VDDD
+**Shifters that hold a search when VDDD is lost.** An up-shifter keeps its state while VDDD
 is absent. With VDDD lost in the middle of the search and VDDA up (review run vddd_loss at tt,
 5 mV injected), the VDDA side kept cal high and the half-finished code 44; the watchdog closed the
 loop 4.5 us after VDDD began to fall, and the code stays until leakage flips the latches. A clear
 of the ten calibration shifters from the VDDA side, analog_ok inverted through a weak inverter
-into 0.6 pF, fixed that run (clear 41 ns after analog_ok fell, code 32 and cal low at 14 us,
-VREF 1.1919 V); with a fast clear inverter that run had stopped in ngspice with a timestep too
-small while analog_ok switched. But the sign-off run of that revision stopped in three slow_cold
-power-ups that had run through before: settle and cal_ends at -9.5 mV at 0.427 and 0.420 us,
-during the supply ramp (node c1 of the core), and offset_cal sample 6 at 1.869 us in the npn
-array. The clear was taken out again, and the case stays open until the core's power-up no longer
-stops ngspice at slow_cold.
+into 0.6 pF, fixed that run, but the sign-off run of that revision then stopped in three slow_cold
+power-ups that had run through before, so the clear was taken out again. The ten calibration
+shifters are now gated instead: each output goes through a NOR with analog_ok on the VDDA side
+(lsupg), and the latches themselves are left alone. With analog_ok low, cal, eq, lclk and half are
+low and the DAC sits at mid code, whatever the latches hold.
 
 ## Simulation time and convergence
 
@@ -183,6 +181,46 @@ node s is still rising (0.33 V), the collectors sit at 0.08 V and every npn is s
 A core start-up that holds the collectors up before VB rises would keep the npn units out of
 saturation and is the next thing to try.
 
+**VREF overshoot and npn breakdown during power-up.** With a 1 us ramp at tt VREF peaked at
+1.562 V, at fast_hot at 1.707 V, and at slow_cold the largest npn Vce reached 1.622 V, over the
+kit's BVCEO minimum of 1.4 V; the 100 us ramp at slow_cold stopped in ngspice at 94 us (schematic,
+`signoff sim signoff/faitrim.toml startup`, before the rows startup_overshoot and startup_vce
+existed). The output stage and the core's start-up lifted VREF and VB before the bias and the
+cascode gate were running. Attempts, each with the startup bench at every corner and both ramps:
+
+1. Holding only the output stage while the bias started: the overshoot went, but Vce reached
+   2.05 V, since the cascode gate rose to VDDA with VB still low.
+2. Keeping the core's start-up chain on from the first microvolt: the core then never left its
+   zero-current state.
+3. A diode clamp from each collector to its emitter node: Vce 1.9 V.
+4. Diode clamps of 1u/1u from each collector to VB: Vce 1.8 V; at 10u/1u Vce held, but then the
+   pwl bench's operating point failed at slow_cold and fast_hot (below).
+5. Core hold and collector hold while bias_ok is low: the 100 us ramp at slow_cold stopped in
+   ngspice at about 94 us.
+6. Holding x, the output stage's gate, at VDDA and letting go at once when bias_ok rose: all six
+   runs met both rows, but VREF still rose for about 8 us after the release, into the start of
+   the search, and the cal bench at tt gave 0.287 and 0.472 mV.
+
+The design now holds the core's cascode gate and both collectors low and pulls VREF down while
+the bias reports that it is not running (bias_ok, a NOR of its start branch and its VDDA monitor),
+releases them through a weak inverter into a MiM capacitor, and clamps the cascode gate to within
+two diode drops of VB. All six runs meet both rows: VREF peaks at 1.1997 to 1.2153 V and Vce at
+0.63 to 1.29 V (run build/run_su21, drawn core extracted).
+
+**Self-heating lost in the extracted npn array.** The schematic runs every npn13G2 with selft=0.
+Magic's extraction carries no such flag, so the extracted array ran with the kit's self-heating
+on, and at tt ngspice's DC solution failed in the pwl bench with "the temperature limiting
+function received NaN" (run build/run_pwl8). With selft=0 added to each unit of the extraction
+the same deck runs at every corner (run build/run_pwl9). make layout now writes that netlist, and
+our configuration names it as the array's extraction.
+
+**Operating points of the pwl bench with the collector clamps.** With diode clamps from the
+collectors to VB (attempt 4 above) ngspice found no operating point at -40 C or at 125 C from
+scratch, nor with a PWL cell's threshold pin at VDDA (runs build/run_pwl4 to build/run_pwl8).
+The clamp moved to the cascode gate, and the bench now sweeps its three settings inside one .dc
+from 30 C, with the pin of a cell that is off 0.6 V above its tap, so that every point starts
+from its neighbour's solution.
+
 **An ideal source inside the error amplifier.** The first cut injected the test offset through a
 0 V voltage source between the input selection and the + gate of the pair, set by a parameter of
 the IP. The specification allows no ideal source inside or between the IP's blocks, so the source
@@ -191,3 +229,11 @@ vos_inject (delvto, altered from the bench's control section). With the source g
 at tt gives 9.46 mV before calibration for 9.5 mV injected and -9.74 mV for -9.5 mV, and 0.127 and
 0.059 mV after (schematic, `signoff sim signoff/faitrim.toml cal --corner tt --samples 0`). A first
 try with the opposite sign of the threshold shift swapped the two ends.
+
+**Offset injection that the extraction cannot reach.** Once the benches simulated the extracted
+ota_input, the + input device was four fingers with names of Magic's choosing, and the threshold
+shift named xinp no longer had a device to reach. The injection now shifts the threshold of the
+y-side load of the first stage (xloady in ota.spice, which is not drawn) by -2.5 times the wanted
+input offset. Its current enters y as the pair's offset would, inside the calibration loop. At tt
+on the schematic a 5 mV load step gave -1.98 mV at the input and 5 mV at the + input device gave
+5.00 mV, both read as the offset before the search (run build/run_inj2).
