@@ -4,8 +4,8 @@
 set pair_w 10.0
 set pair_l 2.0
 set pair_pattern {D A B B A A B B A D}
-set ladder_w 1.0
-set ladder_l 10.0
+set ladder_w 2.0
+set ladder_l 20.0
 set ladder_bits 6
 set series_elements 2
 set leg_elements 4
@@ -16,6 +16,8 @@ set sink_units 3
 set gatesink_units 1
 set switch_w 0.6
 set switch_l 0.5
+set switch_nmos_w 0.6
+set switch_nmos_l 0.5
 set gate_w 2.0
 set gate_l 10.0
 
@@ -107,8 +109,9 @@ proc terminals {w l side} {
 # the same net on the same side are joined by a Metal3 strap. A net with a track on that side
 # reaches it by a Metal2 stub (tracks are {x layer}), and vss reaches the tie ring. Each run of
 # one tracked gate net shares a Metal3 line, tied to its track by Metal4 at its first device,
-# and any other gate is a port on a Metal2 pad just above its contact.
-proc column {name x0 y0 pitch entries left_tracks right_tracks ring_left ring_right {lift 0.0}} {
+# and any other gate is a port on a Metal2 pad just above its contact. Without join, straps
+# reach their tracks only, which leaves the column's centre free for the gate lines.
+proc column {name x0 y0 pitch entries left_tracks right_tracks ring_left ring_right {lift 0.0} {join 1}} {
     global terminal
     set count [llength $entries]
     for {set i 0} {$i < $count} {incr i} {
@@ -130,7 +133,7 @@ proc column {name x0 y0 pitch entries left_tracks right_tracks ring_left ring_ri
         lassign $terminal($name,$i) lx ly left rx ry right gx gy gate
         foreach {x y net side} [list $lx $ly $left left $rx $ry $right right] {
             set next [expr {$i + 1}]
-            if {$next < $count} {
+            if {$join && $next < $count} {
                 set other [lindex $terminal($name,$next) [expr {$side eq "left" ? 2 : 5}]]
                 if {$other eq $net} {
                     set y_next [lindex $terminal($name,$next) [expr {$side eq "left" ? 1 : 4}]]
@@ -252,15 +255,24 @@ lappend switches [list $pmos $switch_w $switch_l y lhalf half]
 lappend switches [list $pmos $switch_w $switch_l m lhalf halfb]
 lappend switches [list $pmos $switch_w $switch_l m lend vss]
 
+# NMOS halves of the y switches, gated by the true bit as their m neighbours are
+set nmos_switches {}
+for {set bit [expr {$ladder_bits - 1}]} {$bit >= 0} {incr bit -1} {
+    lappend nmos_switches [list $nmos $switch_nmos_w $switch_nmos_l y l$bit d_$bit]
+}
+lappend nmos_switches [list $nmos $switch_nmos_w $switch_nmos_l y lhalf halfb]
+
 # Floorplan
 # Metal3 tracks run between the switch column (left) and the ladder column (right).
 set track_nets {vss vg iflat}
 for {set k 1} {$k <= $top_node} {incr k} {lappend track_nets n$k}
 foreach {leg node} $legs {lappend track_nets $leg}
 set track_pitch 0.9
-set ladder_pitch 2.0
-set mirror_pitch 3.0
+set ladder_pitch [expr {$ladder_w + 1.0}]
+set mirror_pitch [expr {$mirror_w + 1.0}]
 set switch_pitch 2.0
+set gate_track_pitch 0.8
+set gate_lift 0.4
 set band 0.64
 
 set ring_inner [expr {$ladder_l / 2 + 0.61 + 0.6}]
@@ -296,16 +308,26 @@ via via1 [expr {-$ring_middle}] $tap_y
 via via2 $vss_x $tap_y
 
 # switch column and the vg source device in one NWell, with an ntap strip on its left
+# The gate lines of the true bits run down from the PMOS column to the NMOS column between
+# the strip and the switches.
 set gate_half [expr {$gate_l / 2 + 0.96}]
 set switch_x [expr {$track_end - 1.0 - $gate_half}]
-set well_left [expr {$switch_x - $gate_half - 1.6}]
+set gate_tracks {}
+set index 0
+foreach entry $nmos_switches {
+    dict set gate_tracks [lindex $entry 5] [list [expr {$switch_x - 1.0 - $index * $gate_track_pitch}] metal3]
+    incr index
+}
+set gate_track_end [expr {$switch_x - 1.0 - ($index - 1) * $gate_track_pitch}]
+set well_left [expr {min($switch_x - $gate_half - 1.6, $gate_track_end - 1.8)}]
 set well_right [expr {$switch_x + $gate_half + 0.3}]
 set left_tracks [dict create \
     vdda [list [expr {$well_left - 0.8}] metal3] \
     y [list [expr {$well_left - 1.7}] metal4] \
     m [list [expr {$well_left - 2.6}] metal4]]
+set switch_tracks [dict merge $left_tracks $gate_tracks]
 set switch_y0 $ladder_y0
-column switches $switch_x $switch_y0 $switch_pitch $switches $left_tracks $tracks 0 0 0.4
+column switches $switch_x $switch_y0 $switch_pitch $switches $switch_tracks $tracks 0 0 $gate_lift 0
 set gate_y [expr {$switch_y0 + [llength $switches] * $switch_pitch + 1.0}]
 column xgate $switch_x $gate_y 1.0 [list [list $pmos $gate_w $gate_l vdda vg vg]] $left_tracks $tracks 0 0
 
@@ -320,6 +342,32 @@ set tap_y [expr {$well_bottom + 0.7}]
 rect metal2 [expr {$strap_left + $band / 2}] [expr {$tap_y - 0.15}] $vdda_x [expr {$tap_y + 0.15}]
 via via1 [expr {$strap_left + $band / 2}] $tap_y
 via via2 $vdda_x $tap_y
+
+# NMOS switch column below the NWell, in a tie ring joined to the column ring on Metal1
+set nmos_top [expr {$well_bottom - 1.0 - $band - 1.5}]
+set nmos_y0 [expr {$nmos_top - ([llength $nmos_switches] - 1) * $switch_pitch}]
+column nmos_switches $switch_x $nmos_y0 $switch_pitch $nmos_switches $switch_tracks $tracks 0 0 $gate_lift 0
+set nmos_ring_left [expr {$switch_x - 2.0 - $band}]
+set nmos_ring_right [expr {$switch_x + 2.0 + $band}]
+set nmos_ring_bottom [expr {$nmos_y0 - 1.2 - $band}]
+set nmos_ring_top [expr {$nmos_top + 1.5 + $band}]
+ring $nmos_ring_left $nmos_ring_bottom $nmos_ring_right $nmos_ring_top
+rect metal1 [expr {$nmos_ring_right - 0.07}] [expr {$nmos_ring_bottom + 0.07}] \
+    [expr {-$ring_outer + 0.07}] [expr {$nmos_ring_bottom + $band - 0.07}]
+
+# gate lines from the NMOS gate to the PMOS gate of each true bit, with the port at the foot
+foreach net [dict keys $gate_tracks] {
+    set x [lindex [dict get $gate_tracks $net] 0]
+    set ends {}
+    foreach name {nmos_switches switches} count [list [llength $nmos_switches] [llength $switches]] {
+        for {set i 0} {$i < $count} {incr i} {
+            if {[lindex $terminal($name,$i) 8] eq $net} {lappend ends [expr {[lindex $terminal($name,$i) 7] + $gate_lift}]}
+        }
+    }
+    set bottom [expr {[tcl::mathfunc::min {*}$ends] - 0.6}]
+    rect metal3 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ends] + 0.2}]
+    label_port $net metal3 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$bottom + 0.5}]
+}
 
 # input pair above, with its own tie ring
 set pair_pitch 3.2
@@ -376,11 +424,11 @@ foreach net {y m tail vss} {
     set x2 [expr {$net eq "vss" ? $pair_ring_right - $band / 2 : $pair_right}]
     rect metal3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
 }
-foreach net {y m} {
+foreach net {y m} foot [list [expr {$nmos_y0 - 0.6}] $switch_y0] {
     set x [lindex [dict get $left_tracks $net] 0]
     via via3 $x [expr {$pair_y + [dict get $bus_y $net]}]
-    rect metal4 [expr {$x - 0.25}] $switch_y0 [expr {$x + 0.25}] [expr {$pair_y + [dict get $bus_y $net] + 0.3}]
-    label_port $net metal4 [expr {$x - 0.25}] $switch_y0 [expr {$x + 0.25}] [expr {$switch_y0 + 0.5}]
+    rect metal4 [expr {$x - 0.25}] $foot [expr {$x + 0.25}] [expr {$pair_y + [dict get $bus_y $net] + 0.3}]
+    label_port $net metal4 [expr {$x - 0.25}] $foot [expr {$x + 0.25}] [expr {$foot + 0.5}]
 }
 stack [expr {$pair_ring_right - $band / 2}] [expr {$pair_y + [dict get $bus_y vss]}] 1 3
 label_port tail metal3 $pair_left [expr {$pair_y - 1.2}] [expr {$pair_left + 0.5}] [expr {$pair_y - 0.8}]

@@ -102,24 +102,32 @@ runs around the array. Collector, emitter and base run along each row on Metal3 
 Metal4 columns that end at the ports on the top edge.
 
 ota_input holds the input pair as ten 10u/2u fingers in the order D A B B A A B B A D (A for xinp,
-B for xinn, D a dummy), the 44 ladder units in one column with a dummy at each end, the 14 mirror
-units below them with their own end dummies, and the switches with the ladder's gate device in one
-NWell beside the column. The device sizes and counts are variables at the top of
-layout/ota_input.tcl, so the cell can be redrawn when the ladder changes.
+B for xinn, D a dummy), the 44 ladder units of 2u/20u in one column with a dummy at each end, and
+the 14 mirror units below them with their own end dummies. Beside the column, the PMOS switches
+and the ladder's gate device share one NWell. The NMOS halves of the seven y switches stand in a
+column of their own below the NWell, inside a tie ring that is joined to the column's ring on
+Metal1. Each true bit (d_0 to d_5, and halfb) drives an NMOS gate and the gate of its m switch, so
+we run it on a Metal3 line from one to the other and put its port at the line's foot. The device
+sizes and counts are variables at the top of layout/ota_input.tcl, so the cell can be redrawn
+when the ladder changes.
 
-| cell | DRC markers | LVS | row on the extracted netlist | figure (20 mismatch samples at tt) |
-|---|---|---|---|---|
-| npn_array | 0 | 64 devices, 6 ports | npn_dvbe_sigma, at most 2 mV | 1.50 mV |
-| ota_input | 0 | 65 devices (parallel fingers as one), 22 ports | input_offset_sigma, at most 3 mV | 1.13 mV |
+| cell | DRC markers | LVS | area | wiring | row on the extracted netlist | figure (20 mismatch samples at tt) |
+|---|---|---|---|---|---|---|
+| npn_array | 0 | 64 devices, 6 ports | 2,629 um2 | 106 fF | npn_dvbe_sigma, at most 2 mV | 1.50 mV |
+| ota_input | 0 | 72 devices (parallel fingers as one), 22 ports | 11,768 um2 | 823 fF | input_offset_sigma, at most 3 mV | 1.22 mV |
 
-These come from `signoff run signoff/npn_array.toml` and `signoff run signoff/ota_input.toml`.
+These come from `signoff run signoff/npn_array.toml -j 2 --out build/run_npn_array_drawn` and
+`signoff run signoff/ota_input.toml -j 2 --out build/run_ota_input_drawn` on the drawn layout
+(area and wiring are Magic's, the wiring being the capacitance of the extracted nets). Most of
+ota_input's wiring is the ladder's gate line vg (308 fF), which runs past all 44 units.
 
 The kit's two latch-up and wide-metal rules are measured again by our own script, faitrim/rules.py,
 which reads both GDS files with KLayout's Python module (the `rules` bench). A substrate tie counts
 only where its pSD diffusion holds a contact under Metal1, and the distance is Euclidean, so the
 script is stricter than the kit's LU.b check, which takes any pSD diffusion. The farthest N+ area
-lies 6.83 um from a tie (in ota_input, near the pair) against the 20 um limit, and no wide line is
-too close to its neighbour (`signoff sim signoff/faitrim.toml rules --corner tt`, drawn layout). The
+lies 11.25 um from a tie (in ota_input, at the centre of the mirror column, whose ring is as wide
+as the 20 um ladder units need) against the 20 um limit, and no wide line is too close to its
+neighbour (`signoff sim signoff/faitrim.toml rules -j 2 --out build/run_rules_drawn`, drawn layout). The
 planted layout fault tests/faults/npn_array_no_tie_lines.patch leaves out the tie lines between
 the npn units. The kit's LU.b check does not flag it, because the units' own rings are pSD
 diffusion without contacts, while the script reads 22.15 um and fails the row. The same slip also

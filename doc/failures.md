@@ -191,3 +191,22 @@ vos_inject (delvto, altered from the bench's control section). With the source g
 at tt gives 9.46 mV before calibration for 9.5 mV injected and -9.74 mV for -9.5 mV, and 0.127 and
 0.059 mV after (schematic, `signoff sim signoff/faitrim.toml cal --corner tt --samples 0`). A first
 try with the opposite sign of the threshold shift swapped the two ends.
+
+## Drawn core
+
+These notes come from the drawn layout, judged by `signoff run signoff/ota_input.toml`.
+
+**Switch stubs across the ladder's leg stubs.** When the ladder units grew to 2u/20u, we first
+moved the switch column to the top of the ladder to shorten y and m. DRC then reported ten M2.b
+and one V2.b markers in the tracks between the two columns (run build/l2_run1). At that height the
+Metal2 stubs of the switches, which run to the leg tracks, met the stubs of the ladder rows that
+end a leg and run to the same group of tracks. At the bottom of the ladder, beside the series
+elements, the ladder's stubs reach only the node tracks, so the switch column went back there and
+DRC is clean.
+
+**Gate line on a Metal3 strap (m shorted to halfb).** To wire each true bit to both its NMOS and
+its PMOS gate, the m switches' gates were tied to their gate lines by a Metal3 pad over the gate.
+Magic's extraction then found m and halfb as one net (run build/l2_run2). xmhalf and xmend both
+have m on the left, so the column joined their straps by a Metal3 line, and xmhalf's gate pad lay
+on it. The switch columns now skip those joins, because every strap already has its own stub to
+its track, and LVS matches.
