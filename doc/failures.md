@@ -232,11 +232,15 @@ try with the opposite sign of the threshold shift swapped the two ends.
 
 **Offset injection that the extraction cannot reach.** Once the benches simulated the extracted
 ota_input, the + input device was four fingers with names of Magic's choosing, and the threshold
-shift named xinp no longer had a device to reach. The injection now shifts the threshold of the
-y-side load of the first stage (xloady in ota.spice, which is not drawn) by -2.5 times the wanted
-input offset. Its current enters y as the pair's offset would, inside the calibration loop. At tt
-on the schematic a 5 mV load step gave -1.98 mV at the input and 5 mV at the + input device gave
-5.00 mV, both read as the offset before the search (run build/run_inj2).
+shift named xinp no longer had a device to reach. The injection moved to the first stage's loads
+in ota.spice, which are not drawn. At tt on the schematic a 5 mV threshold step on the y-side
+load alone gave -1.98 mV at the input, against 5.48 mV for 5 mV at the + input device (run
+build/run_inj2). With the y-side load alone at -2.5 times the wanted offset, +9.5 and -9.5 mV
+arrived as +9.42 and -8.69 mV, and -10.5 mV as -9.65 mV (run build/run_tt1), since the load's
+current is not linear in its threshold. The shift is now split, half on each load in opposite
+directions, 2.66 times the wanted offset in all, after +10.5 and -10.5 mV split at 2.5 times
+arrived as +9.34 and -10.36 mV around the amplifier's own offset of about -0.5 mV at tt (run
+build/run_tt2).
 
 ## Drawn core
 
