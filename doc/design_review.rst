@@ -166,3 +166,23 @@ The search can start below the 2.7 V supply minimum when RST_N is tied high, bec
 rises near 2.35 V. At tt the 100 us ramp gives the same code with RST_N tied high as with it
 released after the ramp, but only tt was run, so the port table keeps the rule that RST_N is
 held low until VDDA is in range and steady.
+
+Findings on the first cut
+-------------------------
+
+A second review read the whole first cut and ran the CI, the cal bench at tt with the offset at
+both ends, the tc bench at tt over mismatch samples and the cal bench at fast_hot over 40
+samples. Its findings carry the ids C1 to C8. For each, the table gives the failing case as it
+was first seen, the fix, and the figure after the fix with the run that made it. "Drawn" marks
+a run in which npn_array and ota_input are simulated from their extracted layouts and every
+other cell from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - id
+     - failing case
+     - fix
+     - figure after the fix, and its run
+C_ROWS_HERE

@@ -42,11 +42,11 @@ The FSM is held in reset while RST_N is low, while the bias is not running or VD
 over the three corners, schematic, `signoff sim signoff/faitrim.toml bias --corner CORNER`, read
 where analog_ok crosses half of VDDA). In reset the loop is closed on DAC mid code, so the
 reference runs uncalibrated. A clock that stops for about 4 us during the search closes the loop,
-and the search starts again when the clock returns. A loss of VDDD while VDDA stays up is not
-handled yet: the up-shifters hold their last state, so the watchdog closes the loop but the DAC
-keeps a half-finished code until leakage flips the shifters (schematic, `signoff sim
-signoff/faitrim.toml review_vddd_loss --corner tt`: code 44, loop closed 4.5 us after VDDD began to
-fall).
+and the search starts again when the clock returns. If VDDD is lost while VDDA stays up,
+the calibration up-shifters are gated off by analog_ok on the VDDA side, so cal, eq, lclk and half
+fall and the DAC returns to mid code whatever the shifters' latches still hold. Rows vddd_loss_loop
+and vddd_loss_code check that the loop is closed on code 32 from 2 us after analog_ok falls (review
+run vddd_loss at tt).
 
 ## Results
 
@@ -133,8 +133,13 @@ the npn units. The kit's LU.b check does not flag it, because the units' own rin
 diffusion without contacts, while the script reads 22.15 um and fails the row. The same slip also
 leaves the dummies' straps open, which LVS and the kit's Metal1 area rule report.
 
-The whole-circuit benches still simulate both cells from their schematics, because they reach them
-through listed parent cells (signoff/pending, row layout).
+Every bench that reaches npn_array or ota_input simulates it from its extraction. Our
+configuration lists the leaf cells, and the decks include the hierarchy above them (bgcore, ota
+and faitrim_analog, benches/inc/analog.inc), so signoff hands over the extracted netlists of the
+two drawn cells and the schematics of the rest. The npn array is simulated from Magic's
+extraction with self-heating turned off in every unit, as the schematic has it; `make layout`
+writes that netlist (faitrim/selft.py), because ngspice finds no DC solution of the core with the
+kit's self-heating on (doc/failures.md).
 
 ## Use
 
