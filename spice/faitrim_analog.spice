@@ -24,9 +24,18 @@ xota vdda vss cp cn vref y x iota iflat calg calgb
 * Without it the second stage's wide PMOS conducts in weak inversion during the ramp, before
 * iota sinks anything, and VREF overshoots to about 1.55 V. The core is held too (bgcore).
 * The hold lets go over about 0.2 us, since an abrupt release stopped ngspice at slow_cold.
+* It acts only while por is high. A supply ramp lifts por through xporcap, and only leakage
+* takes it down again, over milliseconds. In a DC solution por is at VSS and the hold is off,
+* because with the hold gated by bias_ok alone ngspice found no operating point of the cell.
+xporcap vdda por cap_cmim w=10u l=10u $ about 0.15 pF, far above the inverter's gates
+xporleak por vss vss vss sg13_hv_nmos w=0.5u l=10u $ off, leakage alone discharges por
+xporn porb por vss vss sg13_hv_nmos w=1u l=1u
+xporp porb por vdda vdda sg13_hv_pmos w=1u l=1u
 xholdinvn bias_okb bias_ok vss vss sg13_hv_nmos w=0.5u l=10u $ weak, with xholdcap it releases in about 0.2 us
+xholdporn bias_okb porb vss vss sg13_hv_nmos w=1u l=1u $ no hold once por is low
 xholdcap bias_okb vss cap_cmim w=26u l=26u
-xholdinvp bias_okb bias_ok vdda vdda sg13_hv_pmos w=2u l=0.5u
+xholdinvp bias_okb bias_ok holdp vdda sg13_hv_pmos w=2u l=0.5u
+xholdporp holdp porb vdda vdda sg13_hv_pmos w=2u l=0.5u
 xholdref vref bias_okb vss vss sg13_hv_nmos w=4u l=0.5u $ holds VREF near 0 V against the output stage
 
 * comparator, held copy of x and watchdog

@@ -207,6 +207,18 @@ releases them through a weak inverter into a MiM capacitor, and clamps the casco
 two diode drops of VB. All six runs meet both rows: VREF peaks at 1.1997 to 1.2153 V and Vce at
 0.63 to 1.29 V (run build/run_su21, drawn core extracted).
 
+**No operating point with the power-up hold.** Once the hold's gate followed bias_ok alone, the
+loop, psrr and noise benches found no DC solution at any corner, on the drawn core and on the
+schematic alike (gmin stepping, source stepping and ngspice's transient fallback all failed; runs
+build/run_c6 and build/run_c6s). With the four hold devices' gates tied to VSS the same deck
+solved at once, and removing any three of the four did not help, nor did nodesets of every node
+from a settled transient, optran with a supply ramp, more gmin and source steps, or KLU. On the
+way to a solution ngspice passed through states in which the bias was not yet running, the hold
+closed on the core, and no later step reopened it. The hold is now also gated by a power-up
+pulse, por, which a supply ramp lifts through a MiM capacitor and only leakage discharges. In a
+DC solution por sits at VSS and the hold is off, and the loop bench at tt solved again (phase
+margin 71.7 degrees, run build/run_loop1).
+
 **Self-heating lost in the extracted npn array.** The schematic runs every npn13G2 with selft=0.
 Magic's extraction carries no such flag, so the extracted array ran with the kit's self-heating
 on, and at tt ngspice's DC solution failed in the pwl bench with "the temperature limiting
