@@ -12,7 +12,8 @@ from .ngspice import Bench, SimulationError
 
 
 SETTLED = (18e-6, 20e-6)
-RAMPS = ("1u", "3u")
+# A stall in the npn model moves with the ramp, so a stalled point is tried with two others.
+RAMPS = ("1u", "3u", "2u")
 # A ramp that stalls in the HBT model ends its transient early with this message.
 STALL = r"timestep too small|simulation\(s\) aborted|transient op failed|operating point could not"
 
@@ -22,7 +23,7 @@ def settled_points(bench, name, points):
 
     A cold DC operating point of the whole cell fails in gmin and source stepping, while the
     circuit starts cleanly from a ramp, so every point is a short power-up transient. A point
-    whose ramp stalls is run again once with a slower ramp.
+    whose ramp stalls is run again with a slower ramp, and then once more with a third.
     """
     vddd = float(os.environ["SIGNOFF_VDDD"])
     nodes = {"vref": "vref"}
