@@ -17,7 +17,7 @@ rcp cpsource cp 1k
 vshift cnsource vref {vdd-1.8}
 rcn cnsource cn 1k
 rdivider vref 0 600k
-.nodeset v(vref)=1.2
+.nodeset v(vref)=1.2 v(iota)=0.7 v(iflat)=0.65 v(x)={vdd-0.85} v(y)={vdd-0.85} v(m)={vdd-0.85}
 cload vref 0 5p
 xwy y 0 cparasitic c=10f
 xwx x 0 cparasitic c=10f
@@ -90,10 +90,12 @@ rdb5 db5source db_5 1k
 ccomp comp 0 10f
 ctrip trip 0 10f
 
-xota vdda 0 cp cn vref y x iota iflat cal calb d_0 d_1 d_2 d_3 d_4 d_5 half db_0 db_1 db_2 db_3 db_4 db_5 halfb ota
-xlatch vdda 0 y x cal_in calb_in eq lclk ilatch cal calb comp trip latch
+xota vdda 0 cp cn vref y x m iota iflat cal calb d_0 d_1 d_2 d_3 d_4 d_5 half db_0 db_1 db_2 db_3 db_4 db_5 halfb ota
+xlatch vdda 0 y m cal_in calb_in eq lclk ilatch cal calb comp trip latch
 
 .control
+* Sparse 1.3: with KLU the operating points of some samples failed in every fallback
+option sparse
 save cp cn comp
 let high = @vsupply[dc]
 let delvto_own = @n.xota.xinput.xinp.nsg13_hv_nmos[delvto]

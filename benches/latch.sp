@@ -10,12 +10,12 @@ xilatchout ilatchsource ilatchref vdda vdda sg13_hv_pmos w=2u l=4u
 vmeasilatch ilatchsource ilatch 0
 vmeassupply vdda vddlatch 0
 
-* x and a stage 1 stand-in on y
-vx xsource 0 {vdd-0.85}
-rx xsource x 1k
-* Stage 1 is modelled by its output resistance and capacitance. A step of 100 mV behind 20 MOhm is 5 nA,
-* which the input pair makes from a residual offset of 0.2 mV.
-vystep ysource xsource pwl(0 0 1.01u 0 1.015u 0.1 2.51u 0.1 2.515u -0.1 4.01u -0.1 4.015u 0.1 5.51u 0.1 5.515u -0.1)
+* m and a stage 1 stand-in on y
+vm msource 0 {vdd-0.85}
+rm msource m 30k
+* Stage 1 is modelled by its output resistance and capacitance, and m by its diode's 30 kOhm. A step
+* of 100 mV behind 20 MOhm is 5 nA, which the input pair makes from a residual offset of 0.2 mV.
+vystep ysource msource pwl(0 0 1.01u 0 1.015u 0.1 2.51u 0.1 2.515u -0.1 4.01u -0.1 4.015u 0.1 5.51u 0.1 5.515u -0.1)
 ry ysource y 20meg
 cy y 0 100f
 
@@ -38,19 +38,19 @@ ctrip trip 0 10f
 ccal cal 0 30f
 ccalb calb 0 30f
 
-xlatch vddlatch 0 y x cal_in calb_in equalise lclk ilatch cal calb comp trip latch
+xlatch vddlatch 0 y m cal_in calb_in equalise lclk ilatch cal calb comp trip latch
 
 .control
-save y comp trip cal xlatch.hold i(vmeassupply) i(vmeasilatch)
+save y m comp trip cal i(vmeassupply) i(vmeasilatch)
 let high = @vsupply[dc]
 tran 2n 15u
 let half = high / 2
 
 * decisions, bits alternate between +0.2 mV and -0.2 mV
-let difference = v(y) - v(xlatch.hold)
+let difference = v(y) - v(m)
 meas tran step_pos find difference at=2.25u
 meas tran step_neg find difference at=3.75u
-let y_minus_copy_mv = 1000 * step_pos
+let y_minus_m_mv = 1000 * step_pos
 meas tran comp1 find v(comp) at=2.4u
 meas tran comp2 find v(comp) at=3.9u
 meas tran comp3 find v(comp) at=5.4u
@@ -73,6 +73,6 @@ meas tran isearch avg ilatchblock from=1.1u to=6.9u
 meas tran iidle avg ilatchblock from=13.5u to=15u
 let i_cal_ua = isearch * 1e6
 let i_idle_ua = iidle * 1e6
-print decide_pos decide_neg y_minus_copy_mv comp_delay_ns trip_us cal_search cal_tripped trip_cleared i_cal_ua i_idle_ua
+print decide_pos decide_neg y_minus_m_mv comp_delay_ns trip_us cal_search cal_tripped trip_cleared i_cal_ua i_idle_ua
 .endc
 .end

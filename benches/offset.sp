@@ -52,7 +52,7 @@ rdb5 db5source db_5 1k
 vhalfb halfbsource 0 {vdd}
 rhalfb halfbsource halfb 1k
 
-xota vdda 0 cp cn vref y x iota iflat cal calb d_0 d_1 d_2 d_3 d_4 d_5 half db_0 db_1 db_2 db_3 db_4 db_5 halfb ota
+xota vdda 0 cp cn vref y x m iota iflat cal calb d_0 d_1 d_2 d_3 d_4 d_5 half db_0 db_1 db_2 db_3 db_4 db_5 halfb ota
 
 .control
 save cp cn

@@ -8,7 +8,7 @@ xbias vdda 0 vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias
 xcore vdda 0 vref vb a vt1 vt2 cp cn icore lo lo lo lo lo hi hi hi hi hi hi lo bgcore
 xpwl1 vdda 0 a vt1pin ipwl1 ks ks ks ks ks ksb ksb ksb ksb ksb pwl
 xpwl2 vdda 0 a vt2pin ipwl2 ks ks ks ks ks ksb ksb ksb ksb ksb pwl
-xota vdda 0 cp cn vref y x iota iflat lo hi lo lo lo lo lo hi lo hi hi hi hi hi lo hi ota
+xota vdda 0 cp cn vref y x m iota iflat lo hi lo lo lo lo lo hi lo hi hi hi hi hi lo hi ota
 xwa a 0 cparasitic c=30f
 cload vref 0 5p
 * latch watchdog current, which the latch opens after calibration

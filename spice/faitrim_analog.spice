@@ -17,11 +17,11 @@ xpwl1 vdda vss a vt1 ipwl1 k1a_0 k1a_1 k1a_2 k1a_3 k1a_4 k1ab_0 k1ab_1 k1ab_2 k1
 xpwl2 vdda vss a vt2 ipwl2 k2a_0 k2a_1 k2a_2 k2a_3 k2a_4 k2ab_0 k2ab_1 k2ab_2 k2ab_3 k2ab_4 pwl
 
 * error amplifier
-xota vdda vss cp cn vref y x iota iflat calg calgb
+xota vdda vss cp cn vref y x m iota iflat calg calgb
 + da_0 da_1 da_2 da_3 da_4 da_5 halfa dab_0 dab_1 dab_2 dab_3 dab_4 dab_5 halfab ota
 
 * comparator, held copy of x and watchdog
-xlatch vdda vss y x cala calab eqa lclka ilatch calg calgb compa tripa latch
+xlatch vdda vss y m cala calab eqa lclka ilatch calg calgb compa tripa latch
 
 * trim codes up
 xupk0_0 vdda vddd vss k0_0 k0a_0 k0ab_0 lsup

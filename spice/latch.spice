@@ -1,72 +1,86 @@
-* faitrim calibration comparator, held copy of x and clock watchdog
+* faitrim calibration comparator and clock watchdog
 
-.subckt latch vdda vss y x cal_in calb_in eq lclk ilatch cal calb comp trip
+.subckt latch vdda vss y m cal_in calb_in eq lclk ilatch cal calb comp trip
 
-* copy of x
-* The copy is taken while cal_in is low and held from its rising edge, before the gated cal opens S2.
-* It steps up by 4 to 8 mV when the followers start. That only moves the level that y is equalised to.
-xsamplep x cal_in hold vdda sg13_hv_pmos w=1u l=0.5u $ small switch, little charge on the copy
-xsamplen x calb_in hold vss sg13_hv_nmos w=0.6u l=0.5u $ cancels part of the PMOS charge
-xhold hold vdda cap_cmim w=52u l=52u $ 4 pF to VDDA, absorbs the stage 1 current during eq with tens of mV drift over a search
-
-* equalisation of y to the copy
-xeqinvp eqb eq vdda vdda sg13_hv_pmos w=0.8u l=1u $ logic inverter
-xeqinvn eqb eq vss vss sg13_hv_nmos w=0.4u l=1u $ logic inverter
-xeq y eqb hold vdda sg13_hv_pmos w=0.6u l=0.5u $ a few kOhm against at most 0.4 uA from stage 1
-xeqdummy y eq y vdda sg13_hv_pmos w=0.3u l=0.5u $ half size, takes back the channel charge that xeq leaves on y
+* equalisation of y to m
+* y is shorted to the mirror node m of stage 1 while eq is high, and again from shortly after the
+* latch clock rises, so y is back near m before eq however far it went. While shorted, stage 1 is a
+* diode that integrates nothing, and m stays where it was when the short opens. The null is then
+* found at m's level, a few mV from x.
+xresetnp1 resetmid eq vdda vdda sg13_hv_pmos w=0.8u l=1u $ nor of eq and lclkd2, stacked
+xresetnp2 resetb lclkd2 resetmid vdda sg13_hv_pmos w=0.8u l=1u $ nor, stacked
+xresetnn1 resetb eq vss vss sg13_hv_nmos w=0.4u l=1u $ nor
+xresetnn2 resetb lclkd2 vss vss sg13_hv_nmos w=0.4u l=1u $ nor
+* No dummy on y. y is shorted to the low-impedance m, and a half-size dummy turned on after the
+* switch took more charge from y than the switch leaves there (0.11 LSB against 0.02 LSB without).
+xeq y resetb m vdda sg13_hv_pmos w=0.6u l=0.5u $ a few kOhm
 
 * followers
-* The StrongARM kicks its gates hard when lclk rises. y carries 0.1 pF and the copy 4 pF, so the kick
-* would read as a large difference. Matched followers give both gates the same small node instead.
-xfollowy fy y followdrain vss sg13_hv_nmos w=2u l=1u $ 25 nA, small gate load on y
-xfollowh fh hold followdrain vss sg13_hv_nmos w=2u l=1u $ matched to xfollowy
+* The StrongARM kicks its gates hard when lclk rises. Matched followers give both gates the same
+* small node, so the kick reaches neither y nor m.
+xfollowy fy y followdrain vss sg13_hv_nmos w=8u l=2u $ 25 nA, 16 um2 for 1.8 mV of offset sigma
+xfollowm fm m followdrain vss sg13_hv_nmos w=8u l=2u $ matched to xfollowy
 xfollowdrain followdrain calb_in vdda vdda sg13_hv_pmos w=1u l=0.5u $ cuts the followers off while cal_in is low
 * Both outputs start from vss and charge up fast when cal_in rises. An unbiased output floats to a
 * level of its own and then slews for more than a microsecond at 25 nA.
 xfollowstarty fy calb_in vss vss sg13_hv_nmos w=0.4u l=0.5u $ empties fy while cal_in is low
-xfollowstarth fh calb_in vss vss sg13_hv_nmos w=0.4u l=0.5u $ empties fh while cal_in is low
+xfollowstartm fm calb_in vss vss sg13_hv_nmos w=0.4u l=0.5u $ empties fm while cal_in is low
 xfollowsinky fy bias vss vss sg13_hv_nmos w=1u l=8u $ half unit, 25 nA
-xfollowsinkh fh bias vss vss sg13_hv_nmos w=1u l=8u $ half unit, 25 nA
-* A follower only falls at its sink current. After a bit that took y far up, fy lagged y by more than
-* a microsecond at 25 nA, and at VDDA = 3.6 V the next decision came out wrong. Both sinks take
-* another 200 nA while eq is high, so both outputs start each bit from y and the copy alike.
+xfollowsinkm fm bias vss vss sg13_hv_nmos w=1u l=8u $ half unit, 25 nA
+* A follower only falls at its sink current, about 0.6 V/us. Both sinks take another 200 nA while
+* eq is high, so fy is back at y's level when the bit starts however far y went in the last one.
 xboostswitchy fy eq boosty vss sg13_hv_nmos w=0.4u l=0.5u $ switch
-xboostswitchh fh eq boosth vss sg13_hv_nmos w=0.4u l=0.5u $ matched to xboostswitchy
+xboostswitchm fm eq boostm vss sg13_hv_nmos w=0.4u l=0.5u $ matched to xboostswitchy
 xboostsinky boosty bias vss vss sg13_hv_nmos w=4u l=4u $ four units, 200 nA, pulls fy down 1.2 V within eq
-xboostsinkh boosth bias vss vss sg13_hv_nmos w=4u l=4u $ matched to xboostsinky
+xboostsinkm boostm bias vss vss sg13_hv_nmos w=4u l=4u $ matched to xboostsinky
 xfollowcapy fy vss cap_cmim w=5u l=5u $ 40 fF soaks up the kick, small enough to settle 0.2 us after cal_in rises
-xfollowcaph fh vss cap_cmim w=5u l=5u $ matched to xfollowcapy
+xfollowcapm fm vss cap_cmim w=5u l=5u $ matched to xfollowcapy
 
-* StrongARM comparator, resets while lclk is low
-xtail tail lclk vss vss sg13_hv_nmos w=0.6u l=0.5u $ clocked tail, weak so the inputs are kicked slowly
-xiny diy fy tail vss sg13_hv_nmos w=1u l=0.5u $ input on the y follower, small gate charge
-xinh dih fh tail vss sg13_hv_nmos w=1u l=0.5u $ matched to xiny
-xcrossny outy outh diy vss sg13_hv_nmos w=0.6u l=0.5u $ cross-coupled pair
-xcrossnh outh outy dih vss sg13_hv_nmos w=0.6u l=0.5u $ cross-coupled pair
-xcrosspy outy outh vdda vdda sg13_hv_pmos w=0.6u l=0.5u $ cross-coupled pair
-xcrossph outh outy vdda vdda sg13_hv_pmos w=0.6u l=0.5u $ cross-coupled pair
-xresety outy lclk vdda vdda sg13_hv_pmos w=0.6u l=0.5u $ precharge
-xreseth outh lclk vdda vdda sg13_hv_pmos w=0.6u l=0.5u $ precharge
-xresetdy diy lclk vdda vdda sg13_hv_pmos w=0.6u l=0.5u $ precharge of the inner node
-xresetdh dih lclk vdda vdda sg13_hv_pmos w=0.6u l=0.5u $ precharge of the inner node
+* sampled comparator inputs
+* The gates of the StrongARM are cut from the followers as lclk rises and the StrongARM is clocked
+* by the delayed lclk. Its kick then lands on two equal floating gates and never reaches fy, fm or
+* y. Followed through a follower into y, the kick read as a 0.2 LSB offset.
+xsampleinvp lclkb lclk vdda vdda sg13_hv_pmos w=0.8u l=0.5u $ logic inverter, fast so the gates are held before the StrongARM is clocked
+xsampleinvn lclkb lclk vss vss sg13_hv_nmos w=0.4u l=0.5u $ logic inverter
+xsampley gy lclkb fy vss sg13_hv_nmos w=0.6u l=0.5u $ open while lclk is high
+xsamplem gm lclkb fm vss sg13_hv_nmos w=0.6u l=0.5u $ matched to xsampley
+xholdy gy vss cap_cmim w=5u l=5u $ 40 fF on each gate
+xholdm gm vss cap_cmim w=5u l=5u $ matched to xholdy
+xarminvp armb lclkd2 vdda vdda sg13_hv_pmos w=0.8u l=1u $ buffer of the delayed lclk
+xarminvn armb lclkd2 vss vss sg13_hv_nmos w=0.4u l=1u $ buffer
+xarmp arm armb vdda vdda sg13_hv_pmos w=1.6u l=0.5u $ drives the StrongARM clock
+xarmn arm armb vss vss sg13_hv_nmos w=0.8u l=0.5u $ drives the StrongARM clock
+
+* StrongARM comparator, resets while arm is low
+xtail tail arm vss vss sg13_hv_nmos w=0.6u l=0.5u $ clocked tail
+xiny diy gy tail vss sg13_hv_nmos w=8u l=1u $ input on the held y follower, 8 um2 for 2.5 mV of offset sigma
+xinm dim gm tail vss sg13_hv_nmos w=8u l=1u $ matched to xiny
+xcrossny outy outm diy vss sg13_hv_nmos w=0.6u l=0.5u $ cross-coupled pair
+xcrossnm outm outy dim vss sg13_hv_nmos w=0.6u l=0.5u $ cross-coupled pair
+xcrosspy outy outm vdda vdda sg13_hv_pmos w=0.6u l=0.5u $ cross-coupled pair
+xcrosspm outm outy vdda vdda sg13_hv_pmos w=0.6u l=0.5u $ cross-coupled pair
+xresety outy arm vdda vdda sg13_hv_pmos w=1.2u l=1u $ precharge, long so that its turn-off adds little offset
+xresetm outm arm vdda vdda sg13_hv_pmos w=1.2u l=1u $ matched to xresety
+xresetdy diy arm vdda vdda sg13_hv_pmos w=1.2u l=1u $ precharge of the inner node, long as xresety
+xresetdm dim arm vdda vdda sg13_hv_pmos w=1.2u l=1u $ matched to xresetdy
 
 * output buffers
-* Equal inverters load outy and outh alike whatever the stored state, so the latch keeps no memory.
+* Equal inverters load outy and outm alike whatever the stored state, so the latch keeps no memory.
 xbufyp sety outy vdda vdda sg13_hv_pmos w=0.8u l=1u $ logic inverter
 xbufyn sety outy vss vss sg13_hv_nmos w=0.4u l=1u $ logic inverter
-xbufhp seth outh vdda vdda sg13_hv_pmos w=0.8u l=1u $ logic inverter
-xbufhn seth outh vss vss sg13_hv_nmos w=0.4u l=1u $ logic inverter
+xbufmp setm outm vdda vdda sg13_hv_pmos w=0.8u l=1u $ logic inverter
+xbufmn setm outm vss vss sg13_hv_nmos w=0.4u l=1u $ logic inverter
 
 * SR latch holds comp between decisions
 xsetp1 qb sety sq vdda sg13_hv_pmos w=1.6u l=1u $ nor of sety and q, stacked
 xsetp2 sq q vdda vdda sg13_hv_pmos w=1.6u l=1u $ nor, stacked
 xsetn1 qb sety vss vss sg13_hv_nmos w=0.4u l=1u $ nor
 xsetn2 qb q vss vss sg13_hv_nmos w=0.4u l=1u $ nor
-xrstp1 q seth rq vdda sg13_hv_pmos w=1.6u l=1u $ nor of seth and qb, stacked
+xrstp1 q setm rq vdda sg13_hv_pmos w=1.6u l=1u $ nor of setm and qb, stacked
 xrstp2 rq qb vdda vdda sg13_hv_pmos w=1.6u l=1u $ nor, stacked
-xrstn1 q seth vss vss sg13_hv_nmos w=0.4u l=1u $ nor
+xrstn1 q setm vss vss sg13_hv_nmos w=0.4u l=1u $ nor
 xrstn2 q qb vss vss sg13_hv_nmos w=0.4u l=1u $ nor
-xcompp comp qb vdda vdda sg13_hv_pmos w=0.8u l=1u $ output inverter, comp high when y was above the copy
+xcompp comp qb vdda vdda sg13_hv_pmos w=0.8u l=1u $ output inverter, comp high when y was above m
 xcompn comp qb vss vss sg13_hv_nmos w=0.4u l=1u $ output inverter
 
 * ilatch reference

@@ -1,6 +1,6 @@
 * faitrim two-stage Miller error amplifier
 
-.subckt ota vdda vss cp cn vref y x iota iflat cal calb d_0 d_1 d_2 d_3 d_4 d_5 half db_0 db_1 db_2 db_3 db_4 db_5 halfb
+.subckt ota vdda vss cp cn vref y x m iota iflat cal calb d_0 d_1 d_2 d_3 d_4 d_5 half db_0 db_1 db_2 db_3 db_4 db_5 halfb
 
 * input selection
 * During calibration the + gate is moved onto cn, so the pair sees shorted inputs at the working common mode.

@@ -70,19 +70,29 @@ xlendd lendc vg n7 vss sg13_hv_nmos w=1u l=10u $ leg element
 
 * steering switches
 * A y switch conducts while its bit is high, so a higher code sinks more from y and moves y down.
+* Each y switch is a transmission gate. A PMOS alone, with its well at VDDA, stops conducting when
+* y swings 0.5 V down during a search at 2.7 V; its leg then starves, the ladder's nodes take
+* microseconds to recover, and the next decision was 1 LSB off at slow_cold.
 xy5 y db_5 l5 vdda sg13_hv_pmos w=0.6u l=0.5u $ minimum charge, 150 nA at most
+xy5n y d_5 l5 vss sg13_hv_nmos w=0.6u l=0.5u $ conducts when y is low
 xm5 m d_5 l5 vdda sg13_hv_pmos w=0.6u l=0.5u $ as xy5
 xy4 y db_4 l4 vdda sg13_hv_pmos w=0.6u l=0.5u $ as xy5
+xy4n y d_4 l4 vss sg13_hv_nmos w=0.6u l=0.5u $ as xy5n
 xm4 m d_4 l4 vdda sg13_hv_pmos w=0.6u l=0.5u $ as xy5
 xy3 y db_3 l3 vdda sg13_hv_pmos w=0.6u l=0.5u $ as xy5
+xy3n y d_3 l3 vss sg13_hv_nmos w=0.6u l=0.5u $ as xy5n
 xm3 m d_3 l3 vdda sg13_hv_pmos w=0.6u l=0.5u $ as xy5
 xy2 y db_2 l2 vdda sg13_hv_pmos w=0.6u l=0.5u $ as xy5
+xy2n y d_2 l2 vss sg13_hv_nmos w=0.6u l=0.5u $ as xy5n
 xm2 m d_2 l2 vdda sg13_hv_pmos w=0.6u l=0.5u $ as xy5
 xy1 y db_1 l1 vdda sg13_hv_pmos w=0.6u l=0.5u $ as xy5
+xy1n y d_1 l1 vss sg13_hv_nmos w=0.6u l=0.5u $ as xy5n
 xm1 m d_1 l1 vdda sg13_hv_pmos w=0.6u l=0.5u $ as xy5
 xy0 y db_0 l0 vdda sg13_hv_pmos w=0.6u l=0.5u $ as xy5
+xy0n y d_0 l0 vss sg13_hv_nmos w=0.6u l=0.5u $ as xy5n
 xm0 m d_0 l0 vdda sg13_hv_pmos w=0.6u l=0.5u $ as xy5
 xyhalf y half lhalf vdda sg13_hv_pmos w=0.6u l=0.5u $ half low adds half an LSB
+xyhalfn y halfb lhalf vss sg13_hv_nmos w=0.6u l=0.5u $ as xy5n
 xmhalf m halfb lhalf vdda sg13_hv_pmos w=0.6u l=0.5u $ as xy5
 xmend m vss lend vdda sg13_hv_pmos w=0.6u l=0.5u $ always on, gives the termination the same drop
 
