@@ -38,6 +38,9 @@ def settled_points(bench, name, points):
                         decks.alter_codes(codes, vddd), f"tran 20n {stop} 0 100n"]
             control += [f"meas tran {label}_{key} avg v({node}) from={start} to={stop}" for key, node in nodes.items()]
             control.append("destroy all")
+        # Batch ngspice exits 1 when the deck's last transient stalls, so the control block quits
+        # with 0 and each point is judged by its own measure window below.
+        control.append("quit 0")
         body = "\n".join([decks.analog_dc(todo[0][1]), ".control", *control, ".endc"])
         text, values = bench.run(f"{name}_{attempt}", body, minutes=30, tolerate=(STALL, r"measure"))
         failed = []
@@ -60,11 +63,14 @@ def settled_points(bench, name, points):
 
 
 def trim_readings(bench):
-    """VREF at the three trim temperatures for the start codes and one step of each code."""
+    """VREF at the three trim temperatures for the start codes and one step of each code, and
+    the untrimmed VREF at 27 C."""
     points = [(f"r{index}_{point}", codes, temp) for index, codes in enumerate(trim.code_sets())
               for point, temp in enumerate(design.T_TRIM)]
+    points.append(("untrimmed", design.START, design.T_NOMINAL))
     results, retried = settled_points(bench, "trim", points)
     print(f"trim_retried_points = {retried}")
+    print(f"vref_untrimmed_v = {results['untrimmed']['vref']:.6f}")
     readings = [[results[f"r{index}_{point}"]["vref"] for point in range(3)] for index in range(4)]
     return np.array(design.T_TRIM), np.array(readings)
 
