@@ -29,7 +29,7 @@ xholdcap bias_okb vss cap_cmim w=26u l=26u
 xholdinvp bias_okb bias_ok vdda vdda sg13_hv_pmos w=2u l=0.5u
 xholdref vref bias_okb vss vss sg13_hv_nmos w=4u l=0.5u $ holds VREF near 0 V against the output stage
 
-* comparator, held copy of x and watchdog
+* comparator and watchdog
 xlatch vdda vss y m cala calab eqa lclka ilatch calg calgb compa tripa latch
 
 * trim codes up

@@ -68,6 +68,29 @@ its own. 26 kOhm and 5.8 pF give 71 degrees in the loop bench.
 **DAC span of 9.8 mV.** span_high was 9.8 mV at tt with a 0.27 uA ladder current. The ladder now
 takes 0.3 uA (a 10:3 mirror from iflat), giving 10.78 mV.
 
+**Comparator decision error of 1.016 LSB.** The decision bench puts the comparator's flip point at
+code 32 against the amplifier's own closed-loop null, after a first bit at code 0 or 63. Its first
+cut gave 1.016 LSB at tt (sample 7), and all 20 samples were over 0.3 LSB (schematic, `signoff sim
+signoff/faitrim.toml decision --corner tt --samples 20`). Three things added up. The held copy of x
+moved by tens of mV at each equalisation. The eq switch and its dummy switched one inverter apart,
+so the dummy took its charge from the copy instead of y. And the followers (2u/1u) and StrongARM
+inputs (1u/0.5u) carried an estimated offset of 10 to 20 mV, against 30 to 40 mV that one LSB
+integrates at y by the last latch clock. The attempts:
+
+1. The copy of x is gone. y is shorted to the mirror node m of stage 1 while eq is high and again
+   from just after the latch clock, and the comparator reads y against m, so the reference side
+   no longer drifts. xeq has no dummy. The StrongARM gates are sampled from the followers when lclk
+   rises and the StrongARM is clocked from the delayed lclk, so its kick never reaches y. The
+   followers became 8u/2u and the StrongARM inputs 8u/1u, and each y switch of the trim DAC a
+   transmission gate (the PMOS alone cut off when y swung low at 2.7 V). Worst of 20 samples:
+   0.266 LSB at tt, 0.234 LSB at slow_cold and 0.297 LSB at fast_hot, sample 14 every time (runs
+   build/runs/dec_tt_start, dec_slow_cold_start and dec_fast_hot_start). That sample draws its
+   y-side follower 2.9 mV and its y-side StrongARM input 4.1 mV below their partners, which reads
+   as 7 mV of comparator offset, about a quarter of an LSB.
+2. Followers of 16u/2u and StrongARM inputs of 16u/1u, twice the area, with the eq-time follower
+   sinks raised from 200 to 300 nA so that the larger gates are pulled back within eq. The trim
+   DAC's ladder went to 2u/20u units in the same step (below).
+
 ## Calibration logic and shifters
 
 **d_cosim reset.** ngspice's Icarus shim writes 0 to every input before any Verilog process runs,
