@@ -1,4 +1,5 @@
 faitrim calibration comparator: decision threshold against the amplifier's own null, in trim LSB
+.include inc/analog.inc
 
 * supply and bias stand-ins
 vsupply vdda 0 {vdd}

@@ -1,4 +1,5 @@
 faitrim trim DAC linearity over all 64 codes, amplifier alone in a follower loop
+.include inc/analog.inc
 
 * supply and bias stand-ins
 vsupply vdda 0 {vdd}
