@@ -88,8 +88,26 @@ integrates at y by the last latch clock. The attempts:
    y-side follower 2.9 mV and its y-side StrongARM input 4.1 mV below their partners, which reads
    as 7 mV of comparator offset, about a quarter of an LSB.
 2. Followers of 16u/2u and StrongARM inputs of 16u/1u, twice the area, with the eq-time follower
-   sinks raised from 200 to 300 nA so that the larger gates are pulled back within eq. The trim
-   DAC's ladder went to 2u/20u units in the same step (below).
+   sinks raised from 200 to 300 nA so that the larger gates are pulled back within eq, and the
+   trim DAC's ladder in 2u/20u units (below). tt sample 3 then went from 0.047 to 0.266 LSB (run
+   build/runs/dec_tt_v2), although each change alone left it at 0.047 and 0.078 LSB (that sample's
+   deck from the same run, netlist edited, run in ngspice directly). In that
+   sample the StrongARM's cross-coupled NMOS (0.6u/0.5u, 12.8 mV threshold sigma) differ by
+   13 mV, and how much of that reaches the input depends on the input pair's gain, which the
+   larger inputs had changed. At the null, y sits 1.1 mV below m at the latch clock, and one LSB
+   more moves it 59 mV and the held gates 44 mV, so 0.27 LSB is about 12 mV at the gates, far more
+   than the inputs and followers give.
+3. Cross-coupled pairs of 2.4u/1u, NMOS and PMOS (4.5 mV threshold sigma). In edited copies of the
+   same decks, tt sample 3 fell to 0.078 LSB and sample 14 to 0.172 LSB. Zeroing the threshold draws of the sample switches or of
+   the precharge devices in sample 14 made it 0.203 and 0.234 LSB, so neither is what is left.
+
+**Trim DAC DNL of 0.55 LSB.** The DNL bench steps the amplifier's offset through all 64 codes in a
+follower loop and takes every step against the average LSB. With the ladder in 1u/10u units it
+gave 0.551 LSB at tt (sample 2, `signoff sim signoff/faitrim.toml dnl --corner tt --samples 20
+--schematic`, run build/runs/dnl_tt_1u10u), against 0.5 LSB in the
+dac_dnl row. The units are now 2u/20u: the same W/L, so the same currents and inversion level, and four
+times the area. The worst DNL went to 0.328 LSB at tt (sample 13) with no sample non-monotonic
+(run build/runs/dnl_tt_2u20u).
 
 ## Calibration logic and shifters
 
