@@ -27,16 +27,14 @@ xfollowstarty fy calb_in vss vss sg13_hv_nmos w=0.4u l=0.5u $ empties fy while c
 xfollowstartm fm calb_in vss vss sg13_hv_nmos w=0.4u l=0.5u $ empties fm while cal_in is low
 xfollowsinky fy bias vss vss sg13_hv_nmos w=1u l=8u $ half unit, 25 nA
 xfollowsinkm fm bias vss vss sg13_hv_nmos w=1u l=8u $ half unit, 25 nA
-* A follower only falls at its sink current. When the search starts, y and m come down from near
-* VDDA while both followers and the held gates behind them are still high, and at 25 nA they were
-* still slewing, level with each other, at the first latch clock at slow_cold. While eq is high
-* both also sink through a long device with its gate at VDDA, so each bit starts with both
-* followers at or below their level. The bias mirror is still starting during the first eq, so
-* these sinks cannot be mirrored from it.
+* A follower only falls at its sink current. Both sinks take another 300 nA while eq is high, so
+* fy and the held gate behind it are back at y's level when a bit starts, however far y went in the
+* last one. The first bit of a search is not covered at slow_cold, because the bias mirror is still
+* starting during its eq.
 xboostswitchy fy eq boosty vss sg13_hv_nmos w=0.4u l=0.5u $ switch
 xboostswitchm fm eq boostm vss sg13_hv_nmos w=0.4u l=0.5u $ matched to xboostswitchy
-xboostsinky boosty vdda vss vss sg13_hv_nmos w=0.4u l=20u
-xboostsinkm boostm vdda vss vss sg13_hv_nmos w=0.4u l=20u $ matched to xboostsinky
+xboostsinky boosty bias vss vss sg13_hv_nmos w=6u l=4u $ six units, 300 nA
+xboostsinkm boostm bias vss vss sg13_hv_nmos w=6u l=4u $ matched to xboostsinky
 xfollowcapy fy vss cap_cmim w=5u l=5u $ 40 fF soaks up the kick, small enough to settle 0.2 us after cal_in rises
 xfollowcapm fm vss cap_cmim w=5u l=5u $ matched to xfollowcapy
 

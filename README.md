@@ -87,6 +87,32 @@ doc/power_up.png (`make plots` after a sign-off run). Rows of the specification 
 yet, and the parts not built yet (the Python model, the FSM bench and flow, three of the four
 planted faults), are listed in signoff/pending with their reasons.
 
+### Calibration comparator and trim DAC
+
+Each bit of the search starts with y shorted to the mirror node m of stage 1 while eq is high.
+Stage 1 then integrates its output current on y for about 0.75 us, and the comparator reads y
+against m. Two matched NMOS followers (16u/2u) drive the StrongARM through sample switches that
+open when lclk rises, and the StrongARM is clocked from the delayed lclk, so its kick lands on the
+held gates (40 fF each) and never reaches y. y is shorted to m again just after the latch clock,
+so it starts the next bit near m whatever the last code did. While eq is high both followers sink
+another 300 nA, so they are back at y's level when a bit starts.
+
+The trim DAC is an M-2M ladder of 2u/20u NMOS units, two in each series element and four in each
+leg, fed with 0.3 uA. Each leg goes to y or to m, and each y switch is a transmission gate, so that
+a leg keeps its current when y swings low at 2.7 V.
+
+| row | limit | tt | slow_cold | fast_hot | runs (build/runs/) |
+|---|---|---|---|---|---|
+| decision_error (20 samples) | at most 0.3 LSB | DEC_TT | DEC_SC | DEC_FH | dec_*_v5 |
+| dac_dnl (20 samples) | at most 0.5 LSB | 0.328 | 0.335 | 0.236 | dnl_*_2u20u |
+| dac_monotonic (20 samples) | 0 | 0 | 0 | 0 | dnl_*_2u20u |
+| offset_cal (20 samples) | at most 0.4 mV | not run | CAL_SC | 0.418 (6 samples) | cal_*_v5 |
+
+Every figure in this table is from the schematic, made by `signoff sim signoff/faitrim.toml BENCH
+--corner CORNER --samples 20 --schematic`, and is worst of the samples run. The offset_cal miss at
+fast_hot comes from the first bit of the search, which runs while the loop is still leaving its
+power-up (doc/failures.md, "Offset after calibration of 0.426 mV at fast_hot").
+
 ## Drawn core
 
 The npn array and the amplifier's input stage are drawn by Magic Tcl scripts in layout/.
@@ -113,6 +139,11 @@ layout/ota_input.tcl, so the cell can be redrawn when the ladder changes.
 | ota_input | 0 | 65 devices (parallel fingers as one), 22 ports | input_offset_sigma, at most 3 mV | 1.13 mV |
 
 These come from `signoff run signoff/npn_array.toml` and `signoff run signoff/ota_input.toml`.
+
+Since then the schematic of ota_input has a ladder of 2u/20u units and an NMOS half on each y
+switch (the calibration comparator and trim DAC section above). The drawing still has the 1u/10u
+ladder and PMOS-only switches, so its LVS is open until layout/ota_input.tcl is redrawn
+(signoff/pending).
 
 The kit's two latch-up and wide-metal rules are measured again by our own script, faitrim/rules.py,
 which reads both GDS files with KLayout's Python module (the `rules` bench). A substrate tie counts
