@@ -91,11 +91,11 @@ planted faults), are listed in signoff/pending with their reasons.
 
 Each bit of the search starts with y shorted to the mirror node m of stage 1 while eq is high.
 Stage 1 then integrates its output current on y for about 0.75 us, and the comparator reads y
-against m. Two matched NMOS followers (16u/2u) drive the StrongARM through sample switches that
+against m. Two matched NMOS followers (8u/2u) drive the StrongARM through sample switches that
 open when lclk rises, and the StrongARM is clocked from the delayed lclk, so its kick lands on the
 held gates (40 fF each) and never reaches y. y is shorted to m again just after the latch clock,
 so it starts the next bit near m whatever the last code did. While eq is high both followers sink
-another 300 nA, so they are back at y's level when a bit starts.
+another 200 nA, so they are back at y's level when a bit starts.
 
 The trim DAC is an M-2M ladder of 2u/20u NMOS units, two in each series element and four in each
 leg, fed with 0.3 uA. Each leg goes to y or to m, and each y switch is a transmission gate, so that
@@ -106,12 +106,13 @@ a leg keeps its current when y swings low at 2.7 V.
 | decision_error (20 samples) | at most 0.3 LSB | DEC_TT | DEC_SC | DEC_FH | dec_*_v5 |
 | dac_dnl (20 samples) | at most 0.5 LSB | 0.328 | 0.335 | 0.236 | dnl_*_2u20u |
 | dac_monotonic (20 samples) | 0 | 0 | 0 | 0 | dnl_*_2u20u |
-| offset_cal (20 samples) | at most 0.4 mV | not run | CAL_SC | 0.418 (6 samples) | cal_*_v5 |
 
 Every figure in this table is from the schematic, made by `signoff sim signoff/faitrim.toml BENCH
---corner CORNER --samples 20 --schematic`, and is worst of the samples run. The offset_cal miss at
-fast_hot comes from the first bit of the search, which runs while the loop is still leaving its
-power-up (doc/failures.md, "Offset after calibration of 0.426 mV at fast_hot").
+--corner CORNER --samples 20 --schematic`, and is the worst of 20 samples. The cal bench has not
+been run with this comparator. With the larger comparator devices tried on the way, offset_cal
+missed at fast_hot (0.418 mV, sample 6) and at slow_cold (1.38 mV, sample 5), both from a wrong
+first decision: the search starts while the loop is still leaving its power-up (doc/failures.md,
+"First decision of the search at slow_cold").
 
 ## Drawn core
 

@@ -78,40 +78,48 @@ inputs (1u/0.5u) carried an estimated offset of 10 to 20 mV, against 30 to 40 mV
 integrates at y by the last latch clock. The attempts:
 
 1. The copy of x is gone. y is shorted to the mirror node m of stage 1 while eq is high and again
-   from just after the latch clock, and the comparator reads y against m, so the reference side
-   no longer drifts. xeq has no dummy. The StrongARM gates are sampled from the followers when lclk
+   from just after the latch clock, and the comparator reads y against m, so the reference side no
+   longer drifts. xeq has no dummy. The StrongARM gates are sampled from the followers when lclk
    rises and the StrongARM is clocked from the delayed lclk, so its kick never reaches y. The
    followers became 8u/2u and the StrongARM inputs 8u/1u, and each y switch of the trim DAC a
-   transmission gate (the PMOS alone cut off when y swung low at 2.7 V). Worst of 20 samples:
-   0.266 LSB at tt, 0.234 LSB at slow_cold and 0.297 LSB at fast_hot, sample 14 every time (runs
+   transmission gate (the PMOS alone cut off when y swung low at 2.7 V). Worst of 20 samples: 0.266
+   LSB at tt, 0.234 LSB at slow_cold and 0.297 LSB at fast_hot, sample 14 every time (runs
    build/runs/dec_tt_start, dec_slow_cold_start and dec_fast_hot_start). That sample draws its
-   y-side follower 2.9 mV and its y-side StrongARM input 4.1 mV below their partners, which reads
-   as 7 mV of comparator offset, about a quarter of an LSB.
+   y-side follower 2.9 mV and its y-side StrongARM input 4.1 mV below their partners, which reads as
+   7 mV of comparator offset, about a quarter of an LSB.
 2. Followers of 16u/2u and StrongARM inputs of 16u/1u, twice the area, with the eq-time follower
-   sinks raised from 200 to 300 nA so that the larger gates are pulled back within eq, and the
-   trim DAC's ladder in 2u/20u units (below). tt sample 3 then went from 0.047 to 0.266 LSB (run
+   sinks raised from 200 to 300 nA so that the larger gates are pulled back within eq, and the trim
+   DAC's ladder in 2u/20u units (below). tt sample 3 then went from 0.047 to 0.266 LSB (run
    build/runs/dec_tt_v2), although each change alone left it at 0.047 and 0.078 LSB (that sample's
-   deck from the same run, netlist edited, run in ngspice directly). In that
-   sample the StrongARM's cross-coupled NMOS (0.6u/0.5u, 12.8 mV threshold sigma) differ by
-   13 mV, and how much of that reaches the input depends on the input pair's gain, which the
-   larger inputs had changed. At the null, y sits 1.1 mV below m at the latch clock, and one LSB
-   more moves it 59 mV and the held gates 44 mV, so 0.27 LSB is about 12 mV at the gates, far more
-   than the inputs and followers give.
+   deck from the same run, netlist edited, run in ngspice directly). In that sample the StrongARM's
+   cross-coupled NMOS (0.6u/0.5u, 12.8 mV threshold sigma) differ by 13 mV, and how much of that
+   reaches the input depends on the input pair's gain, which the larger inputs had changed. At the
+   null, y sits 1.1 mV below m at the latch clock, and one LSB more moves it 59 mV and the held
+   gates 44 mV, so 0.27 LSB is about 12 mV at the gates, far more than the inputs and followers
+   give.
 3. Cross-coupled pairs of 2.4u/1u, NMOS and PMOS (4.5 mV threshold sigma). In edited copies of the
-   same decks, tt sample 3 fell to 0.078 LSB and sample 14 to 0.172 LSB. Zeroing the threshold draws of the sample switches or of
-   the precharge devices in sample 14 made it 0.203 and 0.234 LSB, so neither is what is left.
+   same decks, tt sample 3 fell to 0.078 LSB and sample 14 to 0.172 LSB. Zeroing the threshold draws
+   of the sample switches or of the precharge devices in sample 14 made it 0.203 and 0.234 LSB, so
+   neither is what is left. With these the decision bench gave 0.203 LSB at slow_cold (sample 14,
+   run build/runs/dec_slow_cold_v3) and 0.266 LSB at fast_hot (sample 14, run
+   build/runs/dec_fast_hot_v3), but 0.422 LSB at tt sample 11 (run build/runs/dec_tt_v3, stopped
+   after 17 samples), which had given 0.109 LSB in attempt 1. Larger devices moved the worst sample
+   around instead of shrinking the error, so the spread comes from something that none of these
+   sizes set, and that was not found.
+4. The devices of attempt 1 again (8u/2u followers, 8u/1u inputs, 0.6u/0.5u cross-coupled pairs,
+   200 nA eq sinks), with the 2u/20u ladder. RESULT4
 
 **First decision of the search at slow_cold.** With the comparator of attempt 3 the cal bench at
 slow_cold (`signoff sim signoff/faitrim.toml cal --corner slow_cold --samples 20 --schematic`, run
 build/runs/cal_slow_cold_m2, stopped after 9 samples) left sample 5 on code 32 with 1.38 mV, sample
 9 on code 31 with 0.98 mV and sample 6 on code 31 with 0.50 mV. Saving the latch's nodes in a copy
 of sample 5's deck showed the cause. y and m jump to about 2.55 V when the search starts, and the
-followers charge up to match. At the first latch clock y was 238 mV below m, but both followers
-were still slewing down at their 25 nA and stood within 7 mV of each other, so the comparator kept
-the MSB. The 300 nA eq sinks did not help, because they are mirrored from the latch's bias, which
-starts only when cal_in rises and was still coming up during the first eq. Nor did 1 uA from the
-same mirror (same figure). Note that the loop had not settled when this search started: VREF was at
-1.127 V and cp - cn at 93 mV, against 1.21 V and about 0 after calibration.
+followers charge up to match. At the first latch clock y was 238 mV below m, but both followers were
+still slewing down at their 25 nA and stood within 7 mV of each other, so the comparator kept the
+MSB. The 300 nA eq sinks did not help, because they are mirrored from the latch's bias, which starts
+only when cal_in rises and was still coming up during the first eq. Nor did 1 uA from the same
+mirror (same figure). Note that the loop had not settled when this search started: VREF was at 1.127
+V and cp - cn at 93 mV, against 1.21 V and about 0 after calibration.
 
 Sinks that are long devices (0.4u/20u) with their gates at VDDA, switched by eq as before, need no
 bias, and the copy of sample 5 then ended on code 28 with 0.033 mV. In the cal bench at slow_cold
@@ -121,13 +129,13 @@ stayed on code 31 with 0.496 mV, and the decision bench at tt gave 0.391 LSB at 
 change is out again, and the first bit stays open (offset_cal, below).
 
 **Trim DAC DNL of 0.55 LSB.** The DNL bench steps the amplifier's offset through all 64 codes in a
-follower loop and takes every step against the average LSB. With the ladder in 1u/10u units it
-gave 0.551 LSB at tt (sample 2, `signoff sim signoff/faitrim.toml dnl --corner tt --samples 20
---schematic`, run build/runs/dnl_tt_1u10u), against 0.5 LSB in the
-dac_dnl row. The units are now 2u/20u: the same W/L, so the same currents and inversion level, and four
-times the area. The worst DNL went to 0.328 LSB at tt (sample 13) with no sample non-monotonic
-(run build/runs/dnl_tt_2u20u). slow_cold gave 0.335 LSB (sample 7) and fast_hot 0.236 LSB (sample 19),
-also with no sample non-monotonic (runs build/runs/dnl_slow_cold_2u20u and dnl_fast_hot_2u20u).
+follower loop and takes every step against the average LSB. With the ladder in 1u/10u units it gave
+0.551 LSB at tt (sample 2, `signoff sim signoff/faitrim.toml dnl --corner tt --samples 20
+--schematic`, run build/runs/dnl_tt_1u10u), against 0.5 LSB in the dac_dnl row. The units are now
+2u/20u: the same W/L, so the same currents and inversion level, and four times the area. The worst
+DNL went to 0.328 LSB at tt (sample 13) with no sample non-monotonic (run build/runs/dnl_tt_2u20u).
+slow_cold gave 0.335 LSB (sample 7) and fast_hot 0.236 LSB (sample 19), also with no sample
+non-monotonic (runs build/runs/dnl_slow_cold_2u20u and dnl_fast_hot_2u20u).
 
 ## Calibration logic and shifters
 
@@ -223,20 +231,19 @@ code 5 with 0.31 to 0.34 mV. Attempts at the offset_cal row so far:
    14, 18 and fast_hot 14) went back to their earlier codes (fast_hot 14 at 0.070 mV), but the
    100 us ramp to 3.6 V with 5 mV injected (ramp_calibration row) gave 0.434 mV in the third
    sign-off run (which also had abstol 1e-10), so the switched sink stays.
-3. The comparator that reads y against m, with the larger followers and StrongARM inputs of
-   attempt 2 in the decision list above, and the 2u/20u ladder. fast_hot sample 6 ended on code 31
-   with 0.418 mV (`signoff sim signoff/faitrim.toml cal --corner fast_hot --samples 20
-   --schematic`, run build/runs/cal_fast_hot, stopped after 6 samples), where samples 1 to 5 gave
-   0.006 to 0.137 mV. With the cross-coupled pairs of 2.4u/1u
-   and the VDDA-gated eq sinks (above), sample 6 again gave 0.418 mV (run build/runs/cal_fast_hot_v5). In
-   a copy of that sample's deck with y and m saved, the first decision (code 32 with half) read y
-   58 mV below m and the last one (code 31) read y 88 mV above m. That is 145 mV for one code,
-   where a later bit gives about 50 mV per LSB and the DNL bench gives this sample at most 0.24
-   LSB. So the first bit integrates differently from the others. The search starts while the loop
-   is still leaving its power-up, and y and m jump to about 2.55 V when it starts. The decision
-   bench cannot see this, because its decision bit is the second one and its stand-ins start
-   clean. A first bit whose decision is discarded, or a longer wait before the search, is the
-   next thing to try; both are changes to the FSM.
+3. The comparator that reads y against m, with the larger followers and StrongARM inputs of attempt
+   2 in the decision list above, and the 2u/20u ladder. fast_hot sample 6 ended on code 31 with
+   0.418 mV (`signoff sim signoff/faitrim.toml cal --corner fast_hot --samples 20 --schematic`, run
+   build/runs/cal_fast_hot, stopped after 6 samples), where samples 1 to 5 gave 0.006 to 0.137 mV.
+   With the cross-coupled pairs of 2.4u/1u and the VDDA-gated eq sinks (above), sample 6 again gave
+   0.418 mV (run build/runs/cal_fast_hot_v5). In a copy of that sample's deck with y and m saved,
+   the first decision (code 32 with half) read y 58 mV below m and the last one (code 31) read y 88
+   mV above m. That is 145 mV for one code, where a later bit gives about 50 mV per LSB and the DNL
+   bench gives this sample at most 0.24 LSB. So the first bit integrates differently from the
+   others. The search starts while the loop is still leaving its power-up, and y and m jump to about
+   2.55 V when it starts. The decision bench cannot see this, because its decision bit is the second
+   one and its stand-ins start clean. A first bit whose decision is discarded, or a longer wait
+   before the search, is the next thing to try; both are changes to the FSM.
 
 The row stays in signoff/pending.
 
