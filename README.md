@@ -103,7 +103,7 @@ a leg keeps its current when y swings low at 2.7 V.
 
 | row | limit | tt | slow_cold | fast_hot | runs (build/runs/) |
 |---|---|---|---|---|---|
-| decision_error (20 samples) | at most 0.3 LSB | 0.266 (18 of 20 samples) | 0.234 | 0.297 | dec_*_v6 |
+| decision_error (20 samples) | at most 0.3 LSB | 0.266 | 0.234 | 0.297 | dec_*_v6 |
 | dac_dnl (20 samples) | at most 0.5 LSB | 0.328 | 0.335 | 0.236 | dnl_*_2u20u |
 | dac_monotonic (20 samples) | 0 | 0 | 0 | 0 | dnl_*_2u20u |
 

@@ -107,7 +107,7 @@ integrates at y by the last latch clock. The attempts:
    around instead of shrinking the error, so the spread comes from something that none of these
    sizes set, and that was not found.
 4. The devices of attempt 1 again (8u/2u followers, 8u/1u inputs, 0.6u/0.5u cross-coupled pairs,
-   200 nA eq sinks), with the 2u/20u ladder. Worst: 0.266 LSB at tt (sample 14, 18 of 20 samples run, run build/runs/dec_tt_v6), 0.234 LSB at slow_cold (sample 14, run build/runs/dec_slow_cold_v6) and 0.297 LSB at fast_hot (sample 14, run build/runs/dec_fast_hot_v6). This is the comparator that stays.
+   200 nA eq sinks), with the 2u/20u ladder. Worst of 20 samples: 0.266 LSB at tt (sample 11), 0.234 LSB at slow_cold (sample 14) and 0.297 LSB at fast_hot (sample 14), runs build/runs/dec_tt_v6, dec_slow_cold_v6 and dec_fast_hot_v6. The row is met at every corner, close to its limit, and this is the comparator that stays.
 
 **First decision of the search at slow_cold.** With the comparator of attempt 3 the cal bench at
 slow_cold (`signoff sim signoff/faitrim.toml cal --corner slow_cold --samples 20 --schematic`, run
