@@ -17,7 +17,7 @@ xpwl1 vdda vss a vt1 ipwl1 k1a_0 k1a_1 k1a_2 k1a_3 k1a_4 k1ab_0 k1ab_1 k1ab_2 k1
 xpwl2 vdda vss a vt2 ipwl2 k2a_0 k2a_1 k2a_2 k2a_3 k2a_4 k2ab_0 k2ab_1 k2ab_2 k2ab_3 k2ab_4 pwl
 
 * error amplifier
-xota vdda vss cp cn vref y x iota iflat calg calgb
+xota vdda vss cp cn vref y x m iota iflat calg calgb
 + da_0 da_1 da_2 da_3 da_4 da_5 halfa dab_0 dab_1 dab_2 dab_3 dab_4 dab_5 halfab ota
 
 * power-up hold, until the bias runs and VDDA is above the detector threshold
@@ -38,8 +38,8 @@ xholdinvp bias_okb bias_ok holdp vdda sg13_hv_pmos w=2u l=0.5u
 xholdporp holdp porb vdda vdda sg13_hv_pmos w=2u l=0.5u
 xholdref vref bias_okb vss vss sg13_hv_nmos w=4u l=0.5u $ holds VREF near 0 V against the output stage
 
-* comparator, held copy of x and watchdog
-xlatch vdda vss y x cala calab eqa lclka ilatch calg calgb compa tripa latch
+* comparator and watchdog
+xlatch vdda vss y m cala calab eqa lclka ilatch calg calgb compa tripa latch
 
 * trim codes up
 xupk0_0 vdda vddd vss k0_0 k0a_0 k0ab_0 lsup
