@@ -148,11 +148,6 @@ These come from `signoff run signoff/npn_array.toml -j 2 --out build/run_npn_arr
 (area and wiring are Magic's, the wiring being the capacitance of the extracted nets). Most of
 ota_input's wiring is the ladder's gate line vg (308 fF), which runs past all 44 units.
 
-Since then the schematic of ota_input has a ladder of 2u/20u units and an NMOS half on each y
-switch (the calibration comparator and trim DAC section above). The drawing still has the 1u/10u
-ladder and PMOS-only switches, so its LVS is open until layout/ota_input.tcl is redrawn
-(signoff/pending).
-
 The kit's two latch-up and wide-metal rules are measured again by our own script, faitrim/rules.py,
 which reads both GDS files with KLayout's Python module (the `rules` bench). A substrate tie counts
 only where its pSD diffusion holds a contact under Metal1, and the distance is Euclidean, so the
