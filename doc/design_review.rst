@@ -90,7 +90,7 @@ run that now covers it. A second reading of the plan later added the cases S1 to
        equalisation, and READY rose on a wrong code. A pause in the last bit let its stale
        decision through the trip synchroniser into the settling wait (code 33, 0.471 mV).
      - A watchdog trip during the search or the settling wait returns the FSM to mid code and
-       the 8-cycle wait.
+       the wait before the search.
      - clock_pause row (pause in the last bit). Icarus tests of a trip mid-search and in the
        last bit (tests/test_fsm.py). Pauses in each phase of a bit under make review.
    * - S3

@@ -1,5 +1,5 @@
 // Power-up offset calibration of the faitrim error amplifier.
-// After reset the loop stays closed for 8 cycles, then cal opens it and a 6-bit
+// After reset the loop stays closed for 15 cycles, long enough for VREF to slew up from the power-up hold at slow_cold, then cal opens it and a 6-bit
 // successive-approximation search runs MSB first, three cycles a bit: equalise
 // and integrate with the trial code and the half-LSB step, clock the latch, and
 // keep the bit when comp is high. The loop is then closed on the final code and
@@ -22,7 +22,7 @@ module faitrim_cal (
 );
 
     localparam logic [5:0] MID_CODE = 6'd32;
-    localparam logic [3:0] WAIT_CYCLES = 4'd8;
+    localparam logic [3:0] WAIT_CYCLES = 4'd15;
     localparam logic [3:0] SETTLE_CYCLES = 4'd12;
 
     typedef enum logic [1:0] {

@@ -1,5 +1,5 @@
 review pause_integrate_last: the clock stays low for 8 us while y integrates in the last bit
-.param vos_inject=0 pulses_before=30 hold=0 pause_start=14.95u pause_end=22.95u t_end=48u
+.param vos_inject=0 pulses_before=37 hold=0 pause_start=18.45u pause_end=26.45u t_end=51.5u
 .include inc/pause.inc
 
 * the search must start again, so READY comes at least 38 cycles after the clock resumes

@@ -100,7 +100,7 @@ module faitrim_cal_tb;
         @(negedge clk) rst_n = 1'b1;
 
         timeout = 0;
-        cycles_to_ready = 2 + 8 + 18 + 12;
+        cycles_to_ready = 2 + 15 + 18 + 12;
         if (trip_at_pulse > 0) begin
             wait (lclk_pulses == trip_at_pulse);
             #100 trip = 1'b1;
@@ -113,7 +113,7 @@ module faitrim_cal_tb;
             check(cal === 1'b0 && dac === 6'd32 && half === 1'b0, "mid code after a trip");
             // count the restarted search from the same point of the wait
             timeout = 0;
-            cycles_to_ready = 8 + 18 + 12;
+            cycles_to_ready = 15 + 18 + 12;
             lclk_pulses = 0;
             cal_cycles = 0;
         end
@@ -164,7 +164,7 @@ module faitrim_cal_tb;
         rst_n = 1'b0;
         #(PERIOD * 2);
         @(negedge clk) rst_n = 1'b1;
-        repeat (14) @(posedge clk);
+        repeat (21) @(posedge clk);
         #1 rst_n = 1'b0;
         #1 check_closed_loop("after a reset during the search");
 
