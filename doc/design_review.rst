@@ -185,4 +185,141 @@ other cell from its schematic.
      - failing case
      - fix
      - figure after the fix, and its run
-C_ROWS_HERE
+   * - C7
+     - After the three-temperature trim, the tc bench at tt over mismatch samples 1 to 7 gave
+       10.6, 10.2, 7.7, 2.0, 22.1, 24.7 and 88.0 ppm/C, three over the 15 ppm/C limit, and five
+       left K0 at an end of its range. Before trim, 40 fast_hot samples spread VREF from 1.121 to
+       1.256 V (sigma 31 mV). Q1 was one npn13G2, and the kit draws the area of every instance on
+       its own, so the ratio carried about 10.6 % of error.
+     - Q1 and Q2 are 4 and 32 instances of one unit in a 6 x 6 common centroid with a dummy
+       ring (npn_array, drawn). K0 has 8 bits at the same 0.55 mV step, R5 and the divider were
+       set again for code 128 at tt, and K0's switches are 0.05 of their segment. Rows
+       tc_mismatch and trim_codes_inside of our configuration hold the trim over 10 samples.
+     - TC_AFTER
+   * - C1
+     - At the last bit the follower difference at the latch clock was only 13 to 17 mV, about 30
+       to 40 mV a trim LSB, against an estimated 10 to 20 mV sigma of comparator offset. Decisions
+       erred by up to 0.85 LSB (fast_hot sample 14 on code 27 with 0.426 mV). The eq switch and
+       its dummy switched one inverter apart. A new decision bench, which finds the input offset at
+       which the decision at code 32 flips after a bit at code 0 or 63, first gave 1.016 LSB at tt
+       over 20 samples (schematic, `signoff sim signoff/faitrim.toml decision --corner tt`).
+     - The comparator now equalises y to the first stage's mirror node m and compares y with m, in
+       place of the held copy of x, so its offset no longer rides on a second stored level. The
+       StrongARM's gates are sampled through switches that open at the latch clock, so its kick
+       never reaches y, and eq has no dummy. The y switches of the DAC are transmission gates,
+       because a PMOS alone stopped conducting when y swung low at 2.7 V. The search waits 15
+       clock cycles after reset, since at slow_cold VREF slews up from the power-up hold for
+       about 5 us and the first decision had been taken on an unsettled loop (cal bench at
+       slow_cold, sample 5, offset before the search 119 mV). Row decision_error of our
+       configuration, at most 0.3 LSB over 20 samples at every corner.
+     - decision_error 0.266, 0.234 and 0.297 LSB at tt, slow_cold and fast_hot (schematic, `signoff
+       sim signoff/faitrim.toml decision --corner CORNER --schematic`, runs build/runs/dec_*_v6).
+       With the longer wait the offset before the search at slow_cold is 0.7 to 2.1 mV and the
+       five samples run end at 0.036 to 0.339 mV (drawn, run build/run_sc5b). OFFSET_CAL_AFTER
+   * - C2
+     - No bench read more than codes 0, 32 and 63 of the trim DAC. The M-2M ladder of 1u/10u
+       units was estimated at 0.3 to 0.4 LSB sigma of DNL at mid code.
+     - A DNL bench steps the DAC through all 64 codes over 20 samples and prints the worst DNL
+       against the average LSB and whether any step goes the wrong way (rows dac_dnl, at most
+       0.5 LSB, and dac_monotonic). With 1u/10u units it gave 0.551 LSB at tt, so the ladder's
+       units are now 2u/20u, four times the area at the same ratio (ota_input redrawn).
+     - dac_dnl 0.328, 0.335 and 0.236 LSB at tt, slow_cold and fast_hot, every sample monotonic
+       (schematic, `signoff sim signoff/faitrim.toml dnl --corner CORNER --schematic`, runs
+       build/runs/dnl_*_2u20u).
+   * - C3
+     - VREF peaked at 1.557 V 1.0 us into a 1 us ramp at tt, and in the slow_cold stalls every
+       npn was saturated. The new rows first gave a peak of 1.562 V at tt and 1.707 V at fast_hot
+       (1 us ramp), an npn Vce of 1.622 V at slow_cold, and a stop in ngspice at 94 us of the
+       100 us ramp at slow_cold.
+     - The bias reports bias_ok (its loop runs and VDDA is above the detector threshold). Until
+       then the core's cascode gate and collectors are held low and VREF is pulled down, and the
+       hold lets go through a weak inverter into a MiM capacitor. A two-diode clamp keeps the
+       cascode gate within two VGS of VB. A power-on pulse gates the hold as well, so that in a
+       DC solution the hold is off. Rows startup_overshoot (at most 1.26 V) and startup_vce (at
+       most 1.4 V), both ramps, every corner. Six attempts are in doc/failures.md.
+     - VREF peak 1.1942 to 1.2153 V, Vce at most 0.63 to 1.29 V, no stalled run (drawn,
+       `signoff sim signoff/faitrim.toml startup`, run build/run_su23). Without the 1 TOhm node
+       shunt the six start-ups also pass (run build/run_norshunt), but the loop bench at tt finds
+       no operating point (run build/run_norshunt2), so the shunt stays with that run named
+       beside it.
+   * - C4
+     - With VDDD lost and VDDA up, the up-shifters held cal high and the half-finished code 44;
+       only the watchdog closed the loop.
+     - The ten calibration up-shifters are NOR-gated with analog_ok on the VDDA side (lsupg), so
+       cal, eq, lclk and half fall and the DAC goes to mid code. Rows vddd_loss_loop and
+       vddd_loss_code from the review run, and shifter_gate from the shifter bench at every
+       corner.
+     - analog_ok fell at 12.448 us with VDDD at 0.663 V, loop closed, code 32 2 us later and at
+       the end, VREF 1.1961 V (drawn, `signoff sim signoff/faitrim.toml review_vddd_loss --corner
+       tt`, run build/run_tt2). The same deck on the schematic stopped in ngspice at 12.43 us in
+       the npn array (run build/run_tt2s).
+   * - C5
+     - The cal bench read its offset in a fixed 23 to 25 us window and never checked READY, and
+       no run went beyond the ends of the DAC.
+     - The cal bench prints no figure unless READY is high at the end, rose once and never fell,
+       and the search ran exactly once. The offset is read from 1 to 3 us after READY, and the
+       offset before the search over the microsecond before cal rises. Review runs
+       cal_beyond_high and cal_beyond_low inject +10.5 and -10.5 mV under make review.
+     - +10.5 mV arrived as +10.28 mV before the search and ended on code 62 with 0.007 mV;
+       -10.5 mV arrived as -10.74 mV and ended on code 1 with 0.069 mV (drawn, `signoff sim
+       signoff/faitrim.toml review_cal_beyond_high review_cal_beyond_low --corner tt`, run
+       build/run_beyond). The range reaches past both. A copy of the cal deck with RST_N held low stopped with
+       "READY is not high" and printed no offset.
+   * - C6
+     - The bias bench loaded its outputs with ideal sources, the loop bench drove the divider from
+       an ideal source, and the offset and dac benches reached their operating point through
+       ngspice's transient fallback.
+     - Every bias output drives its next stage's devices behind a 0 V ammeter. The loop bench
+       opens the loop at the divider top with Middlebrook's double injection, so VREF keeps its
+       real load. The offset and dac benches ramp every source from 0 V and read the offset from
+       a settled transient (drift between two windows printed).
+     - C6_AFTER
+   * - C8
+     - `make` and `make test` needed numpy, scipy, pytest and matplotlib, which only .ci/run
+       installed.
+     - Both targets build build/venv from requirements.txt when it is missing and run from it;
+       .ci/run uses the same target with the system's Python 3.13.
+     - C8_AFTER
+
+Crossings
+---------
+
+The specification's three corners pair slow transistors with cold and a low supply, and fast ones
+with heat and a high supply. `make crossings` runs each block's shortest bench (bias, pwl, dac,
+loop, latch, shifters and startup) where those pairings cross: at slow_cold from our
+configuration, at fast_hot with the supply at 2.7 V (`--at vdd=2.7`), and at two corners of
+crossings/faitrim.toml, a configuration outside signoff/ that includes ours: ss transistors with
+best-case passives and npn, and ff transistors with worst-case ones, both at 3.3 V and 27 C. All
+runs are on the drawn core. The slow_cold runs were made before the comparator and DAC changes of
+C1 and C2 went in; the sign-off run covers those benches at slow_cold again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - crossing
+     - outcome
+     - figures and run
+   * - slow_cold
+     - pass
+     - phase margin 84.8 degrees, startup 1.2051 V with a peak of 1.2153 V and Vce at most
+       1.290 V, trim span 11.58 and 11.28 mV, shifter gate 6 pV (run build/crossings/slow_cold)
+   * - fast_hot at 2.7 V
+     - fail
+     - phase margin 31.0 degrees at 4.3 MHz, against 55. Startup, trim span, shifter gate, bias,
+       pwl and latch benches ran and their rows hold (run build/crossings/fast_hot_2v7)
+   * - ss transistors, best-case passives and npn
+     - fail
+     - phase margin 25.4 degrees at 4.8 MHz. Startup 1.1961 V with Vce at most 1.321 V, trim span
+       11.25 and 10.94 mV, bias, pwl and latch ran (run build/crossings/passives)
+   * - ff transistors, worst-case passives and npn
+     - fail, open
+     - phase margin 7.7 degrees at 4.8 MHz. Startup 1.2061 V with a peak of 1.2198 V, trim span
+       10.95 and 10.65 mV. The latch bench had not finished after 30 minutes while the whole
+       sign-off run shared the machine, so it has no outcome (run build/crossings/passives)
+
+At all three failing crossings the loop gain stops falling between about 1 and 3 MHz, where the
+compensation zero of the output stage (26 kOhm with 5.8 pF, about 1 MHz) meets a pole pair near
+5 MHz, so the crossover moves up from about 2.4 MHz to 4.3 to 4.8 MHz. The phase margin rows of
+the specification hold at its three corners (67.2 to 84.8 degrees in the sign-off run). The
+compensation is not mended yet, and the cases stand in signoff/pending (row crossings).
