@@ -40,14 +40,14 @@ xminj vdda s vb vss sg13_hv_nmos w=2u l=1u     $ start-up injector into VB
 * operation the gate sits about 0.6 V above VB and the stack leaks nothing that VREF shows.
 * The clamp sits on the gate and not on the collectors: diodes from the collectors to VB left
 * the operating point unsolvable from scratch at slow_cold and fast_hot.
-xclamp1 icore icore cl vss sg13_hv_nmos w=2u l=1u
-xclamp2 cl cl vb vss sg13_hv_nmos w=2u l=1u
+xclamp1 icore icore cl vss sg13_hv_nmos w=2u l=1u $ small, carries at most the 1 uA of icore
+xclamp2 cl cl vb vss sg13_hv_nmos w=2u l=1u $ as xclamp1
 
 * power-up hold
 * While hold is high the cascode gate, and with it the start-up, is off, so the core waits for
 * a settled bias. The collectors are tied low as well, so that no node of the core floats.
 xholdcg icore hold vss vss sg13_hv_nmos w=1u l=1u $ takes the whole icore
-xholdc1 c1 hold vss vss sg13_hv_nmos w=1u l=1u
+xholdc1 c1 hold vss vss sg13_hv_nmos w=1u l=1u $ only pulls against the 5 uA collector load
 xholdc2 c2 hold vss vss sg13_hv_nmos w=1u l=1u $ matched to xholdc1
 
 * divider, VB = 0.862 VREF, taps at node A's value at 15 C and 70 C
