@@ -28,5 +28,6 @@ xout vref x vdda vdda sg13_hv_pmos w=104u l=4u ng=26 $ 13 times xloadm for 15 uA
 
 * Miller compensation
 xmiller x xz cap_cmim w=62u l=62u $ 5.8 pF, about 0.8 MHz GBW with the pair gm
+xcx x vdda cap_cmim w=74u l=74u $ 8 pF to VDDA on the second stage's gate, keeps the crossover near 1.5 MHz, below the mirror node's pole
 xzero xz vref vss rppd w=0.5u l=50u $ 26 kOhm, well above 1/gm2, puts the zero in the left half plane against the core's own poles
 .ends ota

@@ -242,6 +242,13 @@ code 5 with 0.31 to 0.34 mV. Attempts at the offset_cal row so far:
    2.55 V when it starts. The decision bench cannot see this, because its decision bit is the second
    one and its stand-ins start clean. A first bit whose decision is discarded, or a longer wait
    before the search, is the next thing to try; both are changes to the FSM.
+4. The FSM's wait before the search grew from 8 to 15 clock cycles, with the first-cut comparator
+   sizes (8u/2u followers, 8u/1u inputs) and the 2u/20u ladder, on the drawn core. The offset
+   before the search at slow_cold fell from 119 mV to 0.7 to 2.1 mV (sample 5, runs build/run_sc5
+   and build/run_sc5b). In the whole sign-off run (`make test` on a clean clone) the worst of 20
+   samples was 0.344 mV at fast_hot (sample 1) and 0.318 mV at tt (sample 1), but slow_cold sample
+   7 ended at 0.616 mV, and tt sample 3 stopped in ngspice with a timestep too small at 10.21 us,
+   the instant cal rose.
 
 The row stays in signoff/pending.
 
