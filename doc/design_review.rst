@@ -175,7 +175,9 @@ both ends, the tc bench at tt over mismatch samples and the cal bench at fast_ho
 samples. Its findings carry the ids C1 to C8. For each, the table gives the failing case as it
 was first seen, the fix, and the figure after the fix with the run that made it. "Drawn" marks
 a run in which npn_array and ota_input are simulated from their extracted layouts and every
-other cell from its schematic.
+other cell from its schematic. The run CI is `.ci/run` on a clean clone of the revision just before the error
+amplifier gained 8 pF on x (the phase margin entry of doc/failures.md), which ends in the whole
+sign-off run; its figures are quoted only where that capacitor cannot move them.
 
 .. list-table::
    :header-rows: 1
@@ -195,7 +197,12 @@ other cell from its schematic.
        ring (npn_array, drawn). K0 has 8 bits at the same 0.55 mV step, R5 and the divider were
        set again for code 128 at tt, and K0's switches are 0.05 of their segment. Rows
        tc_mismatch and trim_codes_inside of our configuration hold the trim over 10 samples.
-     - TC_AFTER
+     - Over the same 10 samples at tt the untrimmed VREF at 27 C spreads from 1.1844 to 1.2084 V
+       (sigma 7.2 mV, about 13 K0 steps), against 1.121 to 1.256 V at fast_hot before. After the
+       trim K0 lands between 111 and 161 of 0 to 255, no code of K0, K1 or K2 sits at an end of
+       its range, and the tc is 1.04 to 2.11 ppm/C (drawn, `signoff sim signoff/faitrim.toml tc
+       --corner tt --samples 10`, run build/run_tc_mm10b, whose sample 4 stopped in ngspice at
+       every ramp; that sample gave 1.14 ppm/C in the run CI, whose tc bench has a third ramp).
    * - C1
      - At the last bit the follower difference at the latch clock was only 13 to 17 mV, about 30
        to 40 mV a trim LSB, against an estimated 10 to 20 mV sigma of comparator offset. Decisions
@@ -215,7 +222,12 @@ other cell from its schematic.
      - decision_error 0.266, 0.234 and 0.297 LSB at tt, slow_cold and fast_hot (schematic, `signoff
        sim signoff/faitrim.toml decision --corner CORNER --schematic`, runs build/runs/dec_*_v6).
        With the longer wait the offset before the search at slow_cold is 0.7 to 2.1 mV and the
-       five samples run end at 0.036 to 0.339 mV (drawn, run build/run_sc5b). OFFSET_CAL_AFTER
+       five samples run end at 0.036 to 0.339 mV (drawn, run build/run_sc5b).
+       In the run CI offset_cal still missed: slow_cold sample 7 ended at 0.616 mV, and tt
+       sample 3 stopped in ngspice as cal rose; tt and fast_hot reached 0.318 and 0.344 mV. With
+       the 8 pF on x that came after it, slow_cold samples 1 to 7 end at 0.009 to 0.274 mV
+       (sample 7 at 0.035 mV) and -9.5 mV injected at 0.077 mV (drawn, run build/run_sc7cx). The
+       whole row has not been run with it, so offset_cal stays in signoff/pending.
    * - C2
      - No bench read more than codes 0, 32 and 63 of the trim DAC. The M-2M ladder of 1u/10u
        units was estimated at 0.3 to 0.4 LSB sigma of DNL at mid code.
@@ -273,13 +285,21 @@ other cell from its schematic.
        opens the loop at the divider top with Middlebrook's double injection, so VREF keeps its
        real load. The offset and dac benches ramp every source from 0 V and read the offset from
        a settled transient (drift between two windows printed).
-     - C6_AFTER
+     - Into their next stages the bias outputs give 1.004 uA (icore and iota), 1.000 uA (iflat),
+       4.016 uA (each PWL cell) and 0.507 uA (latch) at tt, and icore spans 0.716 to 1.447 uA over
+       the corners (drawn, `signoff sim signoff/faitrim.toml bias`, run build/run_c6). The loop
+       bench gives 64.9, 70.7 and 61.1 degrees of phase margin at tt, slow_cold and fast_hot
+       (runs build/run_loopcx8a and build/run_loopcx8d). The offset bench gives a sigma of 1.39 mV
+       over 20 samples at tt, and the dac bench trim spans of 11.10 and 10.80, 11.58 and 11.28,
+       and 10.93 and 10.62 mV with at most 0.02 uV between its two windows (run CI, below).
    * - C8
      - `make` and `make test` needed numpy, scipy, pytest and matplotlib, which only .ci/run
        installed.
      - Both targets build build/venv from requirements.txt when it is missing and run from it;
        .ci/run uses the same target with the system's Python 3.13.
-     - C8_AFTER
+     - In the run CI, .ci/run called `make test` with /usr/bin/python3, which has numpy but not
+       scipy, pytest or matplotlib. make built build/venv from requirements.txt and ran the 83
+       tests from it, then the sign-off.
 
 Crossings
 ---------
@@ -305,21 +325,27 @@ C1 and C2 went in; the sign-off run covers those benches at slow_cold again.
      - phase margin 84.8 degrees, startup 1.2051 V with a peak of 1.2153 V and Vce at most
        1.290 V, trim span 11.58 and 11.28 mV, shifter gate 6 pV (run build/crossings/slow_cold)
    * - fast_hot at 2.7 V
-     - fail
-     - phase margin 31.0 degrees at 4.3 MHz, against 55. Startup, trim span, shifter gate, bias,
-       pwl and latch benches ran and their rows hold (run build/crossings/fast_hot_2v7)
+     - fail, mended
+     - phase margin 31.0 degrees at 4.3 MHz. Startup, trim span, shifter gate, bias, pwl and latch
+       benches ran and their rows hold (run build/crossings/fast_hot_2v7). After the fix below,
+       63.5 degrees at 1.54 MHz (run build/run_loopcx8b)
    * - ss transistors, best-case passives and npn
-     - fail
+     - fail, mended
      - phase margin 25.4 degrees at 4.8 MHz. Startup 1.1961 V with Vce at most 1.321 V, trim span
-       11.25 and 10.94 mV, bias, pwl and latch ran (run build/crossings/passives)
+       11.25 and 10.94 mV, bias, pwl and latch ran (run build/crossings/passives). After the fix,
+       61.7 degrees at 1.71 MHz (run build/run_loopcx8e)
    * - ff transistors, worst-case passives and npn
-     - fail, open
-     - phase margin 7.7 degrees at 4.8 MHz. Startup 1.2061 V with a peak of 1.2198 V, trim span
-       10.95 and 10.65 mV. The latch bench had not finished after 30 minutes while the whole
-       sign-off run shared the machine, so it has no outcome (run build/crossings/passives)
+     - fail, mended; latch open
+     - phase margin 7.7 degrees at 4.8 MHz, after the fix 66.5 degrees at 1.49 MHz (run
+       build/run_loopcx8c). Startup 1.2061 V with a peak of 1.2198 V, trim span 10.95 and
+       10.65 mV. The latch bench had not finished after 30 minutes while the whole sign-off run
+       shared the machine, so it has no outcome (run build/crossings/passives)
 
-At all three failing crossings the loop gain stops falling between about 1 and 3 MHz, where the
-compensation zero of the output stage (26 kOhm with 5.8 pF, about 1 MHz) meets a pole pair near
-5 MHz, so the crossover moves up from about 2.4 MHz to 4.3 to 4.8 MHz. The phase margin rows of
-the specification hold at its three corners (67.2 to 84.8 degrees in the sign-off run). The
-compensation is not mended yet, and the cases stand in signoff/pending (row crossings).
+The three failures had one cause, which the whole sign-off run then showed at the specification's
+own corners too (16.1, 14.2 and 23.7 degrees). The first cut's comparator kept a 4 pF copy of x that
+sat on x whenever cal was low, and the loop had been compensated with it. The comparator of C1
+reads y against m and took that capacitor away, so the crossover moved from about 2.4 MHz to 4.3
+to 4.8 MHz, into the pole of the mirror node m. The error amplifier now has 8 pF of its own from x
+to VDDA, and the loop crosses over near 1.5 MHz: 64.9, 70.7 and 61.1 degrees at tt, slow_cold and
+fast_hot (runs build/run_loopcx8a and build/run_loopcx8d). After that change only the loop bench
+was run again at the crossings, and the latch case stays in signoff/pending (row crossings).

@@ -137,6 +137,18 @@ DNL went to 0.328 LSB at tt (sample 13) with no sample non-monotonic (run build/
 slow_cold gave 0.335 LSB (sample 7) and fast_hot 0.236 LSB (sample 19), also with no sample
 non-monotonic (runs build/runs/dnl_slow_cold_2u20u and dnl_fast_hot_2u20u).
 
+**Phase margin lost when the comparator moved to m.** The first cut's comparator held a copy of x
+on 4 pF, and that capacitor sat on x whenever cal was low, so the loop had been compensated with
+it. Once the comparator read y against m, x lost it, and the whole sign-off run of that revision
+gave 16.1, 14.2 and 23.7 degrees of phase margin at tt, slow_cold and fast_hot with the crossover
+near 4.8 MHz (`make test` on a clean clone), and the crossings 31.0, 25.4 and 7.7 degrees (runs
+build/crossings/fast_hot_2v7 and build/crossings/passives). The same 4 pF put back on x gave 47.0
+to 49.5 degrees at the three corners (run build/run_loopcx), because the comparator's follower
+now also loads m. With 8 pF the crossover sits near 1.5 MHz, below the mirror node's pole:
+64.9, 70.7 and 61.1 degrees at tt, slow_cold and fast_hot, 63.5 degrees at fast_hot with
+VDDA at 2.7 V, and 61.7 and 66.5 degrees at the two passives crossings (runs build/run_loopcx8a
+to build/run_loopcx8e, drawn core).
+
 ## Calibration logic and shifters
 
 **d_cosim reset.** ngspice's Icarus shim writes 0 to every input before any Verilog process runs,
