@@ -253,7 +253,8 @@ sign-off run; its figures are quoted only where that capacitor cannot move them.
        `signoff sim signoff/faitrim.toml startup`, run build/run_su23). Without the 1 TOhm node
        shunt the six start-ups also pass (run build/run_norshunt), but the loop bench at tt finds
        no operating point (run build/run_norshunt2), so the shunt stays with that run named
-       beside it.
+       beside it. After the 8 pF on x (C1) the 100 us ramp at tt stopped in ngspice at 84 us
+       (run build/run_final1), so the rows are open again for that run only.
    * - C4
      - With VDDD lost and VDDA up, the up-shifters held cal high and the half-finished code 44;
        only the watchdog closed the loop.

@@ -50,42 +50,53 @@ run vddd_loss at tt).
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads, no layout
-yet) in the sign-off run `signoff run signoff/faitrim.toml` of this revision (run of 2026-12-25,
-figures in build/signoff/faitrim/spec/table.md), at the corners of
-the specification: tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, worst-case passives and npn) and
-fast_hot (ff, 3.6 V, 125 C, best-case passives and npn). The offset rows use 20 fixed-seed mismatch
-samples at each corner.
+The figures below are from the circuit of this revision, with npn_array and ota_input simulated
+from their extracted layouts and every other cell from its schematic ("drawn" below), at the
+corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, worst-case passives
+and npn) and fast_hot (ff, 3.6 V, 125 C, best-case passives and npn). No whole sign-off run of this
+revision has been made. The last one, `make test` on a clean clone of the revision before the
+error amplifier gained 8 pF on x (run "CI" below, build/signoff/faitrim in that clone), was still
+running when this table was written, and its finished benches give the rows that the capacitor
+cannot move: DC points, the trim and the benches that read a settled offset. Every row that a loop's dynamics can move was run again afterwards with `signoff sim
+signoff/faitrim.toml BENCH` into the folder named. Rows with samples use 20 fixed-seed mismatch
+samples at each corner unless the row says otherwise.
 
-| row | limit | tt | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| tc (box method, -40 to 125 C, after trim) | at most 15 ppm/C | 2.04 | 3.07 | 3.98 | met |
-| tc_stretch | at most 8 ppm/C | 2.04 | 3.07 | 3.98 | met |
-| vref_typical, vref (trimmed, calibrated) | 1.188 to 1.212 V, 1.176 to 1.224 V | 1.1982 | 1.1961 | 1.1983 | met |
-| settle (ramp start to VREF within 0.1 %) | at most 40 us | 21.71 | 23.71 | 21.71 | met |
-| supply_current (after calibration) | at most 100 uA | 44.4 | | | met |
-| psrr at 1 kHz | at least 50 dB | 58.0 | 56.4 | 58.2 | met |
-| phase_margin, 5 pF | at least 55 deg | 77.5 | 85.4 | 71.0 | met |
-| noise, 0.1 to 10 Hz (.noise estimate) | at most 10 uVrms | 6.86 | 6.00 | 8.15 | met |
-| npn_vce | at most 0.6 V | 0.465 | 0.446 | 0.482 | met |
-| pair_offset_sigma (20 samples) | at most 3 mV | 1.52 | | | met |
-| trim_span_low, trim_span_high | at least 10 mV | 11.11, 10.79 | 11.59, 11.27 | 10.93, 10.61 | met |
-| offset_cal (worst of 20 samples) | at most 0.4 mV | 0.393 | 0.356 (18 samples, 2 stalled) | 0.426 | missed at fast_hot, open at slow_cold |
-| cal_ends (-9.5 mV, +9.5 mV) | at most 0.4 mV | 0.059, 0.127 | 0.104, 0.184 | 0.085, 0.153 | met |
-| startup (1 us, 100 us ramps, clock idle) | 1.14 to 1.26 V | 1.1954, 1.1954 | 1.2014, 1.2014 | 1.1882, 1.1882 | met |
-| vddd_after_vdda (READY while VDDD rises) | at most 0.1 V | 0.9 uV | | | met |
-| clock_pause (8 us pause in the last bit) | at most 0.4 mV | 0.126 | | | met |
-| ramp_calibration (100 us ramp to 3.6 V) | at most 0.4 mV | 0.148 | | | met |
+| row | limit | tt | slow_cold | fast_hot | run | status |
+|---|---|---|---|---|---|---|
+| tc (box method, -40 to 125 C, after trim) | at most 15 ppm/C | 0.93 | 1.75 | 1.14 | CI | met |
+| tc_stretch | at most 8 ppm/C | 0.93 | 1.75 | 1.14 | CI | met |
+| tc_mismatch (10 samples at tt), trim_codes_inside | at most 15 ppm/C, no code at an end | 1.04 to 2.11, 0 | | | CI and build/run_tc_mm10b | met |
+| vref_typical, vref (trimmed, calibrated) | 1.188 to 1.212 V, 1.176 to 1.224 V | 1.2000 | 1.1978 | 1.2004 | build/run_final1 | met |
+| settle (ramp start to VREF within 0.1 %) | at most 40 us | 25.21 | 26.71 | 25.21 | build/run_final1 | met |
+| supply_current (after calibration) | at most 100 uA | 44.4 | 32.7 | 62.4 | build/run_final1 | met |
+| psrr at 1 kHz | at least 50 dB | 53.2 | 52.0 | 53.4 | build/run_pncx | met |
+| phase_margin, 5 pF | at least 55 deg | 64.9 | 70.7 | 61.1 | build/run_loopcx8a, build/run_loopcx8d | met |
+| noise, 0.1 to 10 Hz (.noise estimate) | at most 10 uVrms | 7.44 | 6.56 | 8.80 | build/run_pncx | met |
+| npn_vce (trimmed, in operation) | at most 0.6 V | 0.456 | 0.437 | 0.473 | CI | met |
+| pair_offset_sigma (20 samples) | at most 3 mV | 1.39 | | | CI | met |
+| trim_span_low, trim_span_high | at least 10 mV | 11.10, 10.80 | 11.58, 11.28 | 10.93, 10.62 | CI | met |
+| decision_error (20 samples) | at most 0.3 LSB | 0.266 | 0.234 | 0.297 | build/runs/dec_*_v6, schematic | met on the schematic |
+| dac_dnl, dac_monotonic (20 samples) | at most 0.5 LSB, none | 0.388, 0 (0.328 on the schematic) | 0.335, 0 | 0.236, 0 | tt drawn in CI; slow_cold and fast_hot build/runs/dnl_*_2u20u, schematic | met |
+| offset_cal (worst of 20 samples) | at most 0.4 mV | 0.318 (19 samples, 1 stalled) | 0.616; after the 8 pF 0.274 over 7 samples | 0.344 | CI, build/run_sc7cx | open |
+| startup (1 us, 100 us ramps, clock idle) | 1.14 to 1.26 V | 1.1997 (1 us; the 100 us ramp stalled) | 1.2051 | 1.1936 | build/run_final1 | open at tt, 100 us |
+| startup_overshoot (peak of VREF) | at most 1.26 V | 1.2001 (1 us; 1.2117 at 100 us in CI) | 1.2153 | 1.2066 | build/run_final1 | open at tt, 100 us |
+| startup_vce (largest npn Vce during power-up) | at most 1.4 V | 1.125 (1 us; 1.299 at 100 us in CI) | 1.284 | 1.141 | build/run_final1 | open at tt, 100 us |
+| shifter_gate (gated shifter with analog_ok low) | at most 0.1 V | 1.6 nV | 6 pV | 1.4 uV | CI | met |
+| vddd_loss_loop, vddd_loss_code | loop closed, code 32 | 1, 32 | | | build/run_final1 | met |
+| vddd_after_vdda (READY while VDDD rises) | at most 0.1 V | 0.85 uV | | | build/run_final1 | met |
+| clock_pause (8 us pause in the last bit) | at most 0.4 mV | stalled at 0.33 us (0.115 in CI) | | | build/run_final1 | open |
+| ramp_calibration (100 us ramp to 3.6 V, 5 mV injected) | at most 0.4 mV | 0.042 | | | build/run_final1 | met |
+| rules: LU.b, wide-metal spacing (drawn GDS) | at most 20 um, none | 11.25 um, 0 | | | CI | met |
 
-"Stalled" marks a run in which ngspice stopped with a timestep too small during start-up
-(doc/failures.md, "Power-up ramps that stop in ngspice"); such a run gives no figure, so its row stays
-open. The Python model and the logic's bench and flow are not built yet, so their rows are
-open.
+"Stalled" marks a run in which ngspice stopped with a timestep too small; it gives no figure, so
+its row stays open in signoff/pending. Both stalls came with the 8 pF on x and did not happen in
+CI. The offset after calibration and the 8 pF are explained in doc/design_review.rst (C1) and
+doc/failures.md. The rows of the Python model and of the logic's bench and flow are open, because
+those parts are not built yet; they stand in signoff/pending with the rest of what is not met.
 
 The trimmed curves and the power-up with calibration are in doc/vref_temperature.png and
-doc/power_up.png (`make plots` after a sign-off run). Rows of the specification that are not met
-yet, and the parts not built yet (the Python model, the FSM bench and flow, three of the four
-planted faults), are listed in signoff/pending with their reasons.
+doc/power_up.png (`make plots` after a sign-off run); they were last drawn before the drawn core
+and the power-up hold, and are not redrawn yet.
 
 ### Calibration comparator and trim DAC
 
@@ -108,11 +119,8 @@ a leg keeps its current when y swings low at 2.7 V.
 | dac_monotonic (20 samples) | 0 | 0 | 0 | 0 | dnl_*_2u20u |
 
 Every figure in this table is from the schematic, made by `signoff sim signoff/faitrim.toml BENCH
---corner CORNER --samples 20 --schematic`, and is the worst of the samples run. The cal bench has not
-been run with this comparator. With the larger comparator devices tried on the way, offset_cal
-missed at fast_hot (0.418 mV, sample 6) and at slow_cold (1.38 mV, sample 5), both from a wrong
-first decision: the search starts while the loop is still leaving its power-up (doc/failures.md,
-"First decision of the search at slow_cold").
+--corner CORNER --samples 20 --schematic`, and is the worst of the samples run. The offset after
+calibration with this comparator is in the results table above.
 
 ## Drawn core
 

@@ -147,7 +147,11 @@ to 49.5 degrees at the three corners (run build/run_loopcx), because the compara
 now also loads m. With 8 pF the crossover sits near 1.5 MHz, below the mirror node's pole:
 64.9, 70.7 and 61.1 degrees at tt, slow_cold and fast_hot, 63.5 degrees at fast_hot with
 VDDA at 2.7 V, and 61.7 and 66.5 degrees at the two passives crossings (runs build/run_loopcx8a
-to build/run_loopcx8e, drawn core).
+to build/run_loopcx8e, drawn core). With the 8 pF in place two runs stopped in ngspice with a
+timestep too small: the startup bench's 100 us ramp at tt at 84.0 us (node of1 of the bias) and
+the review run pause_integrate_last at 0.33 us, during the supply ramp (run build/run_final1). The
+same decks had run through before the capacitor. The stalls are not removed yet, and their rows
+stand in signoff/pending.
 
 ## Calibration logic and shifters
 
