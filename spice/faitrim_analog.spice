@@ -29,13 +29,13 @@ xota vdda vss cp cn vref y x m iota iflat calg calgb
 * because with the hold gated by bias_ok alone ngspice found no operating point of the cell.
 xporcap vdda por cap_cmim w=10u l=10u $ about 0.15 pF, far above the inverter's gates
 xporleak por vss vss vss sg13_hv_nmos w=0.5u l=10u $ off, leakage alone discharges por
-xporn porb por vss vss sg13_hv_nmos w=1u l=1u
-xporp porb por vdda vdda sg13_hv_pmos w=1u l=1u
+xporn porb por vss vss sg13_hv_nmos w=1u l=1u $ inverter of por, its gate a small load on xporcap
+xporp porb por vdda vdda sg13_hv_pmos w=1u l=1u $ as xporn
 xholdinvn bias_okb bias_ok vss vss sg13_hv_nmos w=0.5u l=10u $ weak, with xholdcap it releases in about 0.2 us
 xholdporn bias_okb porb vss vss sg13_hv_nmos w=1u l=1u $ no hold once por is low
 xholdcap bias_okb vss cap_cmim w=26u l=26u
-xholdinvp bias_okb bias_ok holdp vdda sg13_hv_pmos w=2u l=0.5u
-xholdporp holdp porb vdda vdda sg13_hv_pmos w=2u l=0.5u
+xholdinvp bias_okb bias_ok holdp vdda sg13_hv_pmos w=2u l=0.5u $ pulls the hold up fast while the bias is not running
+xholdporp holdp porb vdda vdda sg13_hv_pmos w=2u l=0.5u $ in series with xholdinvp, same size
 xholdref vref bias_okb vss vss sg13_hv_nmos w=4u l=0.5u $ holds VREF near 0 V against the output stage
 
 * comparator and watchdog
