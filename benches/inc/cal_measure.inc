@@ -1,5 +1,6 @@
 * Offset before the search, read over the microsecond before cal rises, and after calibration,
-* read in a window that starts 1 us after READY rises. The run stops with exit status 1, and prints no offset, when READY is not high by the
+* read in a window that starts 1 us after READY rises. The run stops with exit status 1, and
+* prints no offset, when READY is not high by the
 * end, falls again, or cal rises more than once (a restarted search).
 .control
 save v(vref) v(ready) v(vddd) v(xdut.cal) v(xdut.xanalog.cp) v(xdut.xanalog.cn)
