@@ -254,7 +254,9 @@ sign-off run; its figures are quoted only where that capacitor cannot move them.
        shunt the six start-ups also pass (run build/run_norshunt), but the loop bench at tt finds
        no operating point (run build/run_norshunt2), so the shunt stays with that run named
        beside it. After the 8 pF on x (C1) the 100 us ramp at tt stopped in ngspice at 84 us
-       (run build/run_final1), so the rows are open again for that run only.
+       (run build/run_final1); the cause was a floating midpoint in the bias's start-up
+       pull-up, now one long PMOS, after which both ramps run through at all three corners:
+       VREF peak at most 1.2153 V, Vce at most 1.284 V (runs build/run_su1, build/run_su2).
    * - C4
      - With VDDD lost and VDDA up, the up-shifters held cal high and the half-finished code 44;
        only the watchdog closed the loop.

@@ -78,19 +78,20 @@ samples at each corner unless the row says otherwise.
 | decision_error (20 samples) | at most 0.3 LSB | 0.266 | 0.234 | 0.297 | build/runs/dec_*_v6, schematic | met on the schematic |
 | dac_dnl, dac_monotonic (20 samples) | at most 0.5 LSB, none | 0.388, 0 (0.328 on the schematic) | 0.335, 0 | 0.236, 0 | tt drawn in CI; slow_cold and fast_hot build/runs/dnl_*_2u20u, schematic | met |
 | offset_cal (worst of 20 samples) | at most 0.4 mV | 0.318 (19 samples, 1 stalled) | 0.616; after the 8 pF 0.274 over 7 samples | 0.344 | CI, build/run_sc7cx | open |
-| startup (1 us, 100 us ramps, clock idle) | 1.14 to 1.26 V | 1.1997 (1 us; the 100 us ramp stalled) | 1.2051 | 1.1936 | build/run_final1 | open at tt, 100 us |
-| startup_overshoot (peak of VREF) | at most 1.26 V | 1.2001 (1 us; 1.2117 at 100 us in CI) | 1.2153 | 1.2066 | build/run_final1 | open at tt, 100 us |
-| startup_vce (largest npn Vce during power-up) | at most 1.4 V | 1.125 (1 us; 1.299 at 100 us in CI) | 1.284 | 1.141 | build/run_final1 | open at tt, 100 us |
+| startup (1 us, 100 us ramps, clock idle) | 1.14 to 1.26 V | 1.1997 | 1.2051 | 1.1936 | build/run_su1, build/run_su2 | met |
+| startup_overshoot (peak of VREF) | at most 1.26 V | 1.2117 | 1.2153 | 1.2066 | build/run_su1, build/run_su2 | met |
+| startup_vce (largest npn Vce during power-up) | at most 1.4 V | 1.285 | 1.284 | 1.141 | build/run_su1, build/run_su2 | met |
 | shifter_gate (gated shifter with analog_ok low) | at most 0.1 V | 1.6 nV | 6 pV | 1.4 uV | CI | met |
 | vddd_loss_loop, vddd_loss_code | loop closed, code 32 | 1, 32 | | | build/run_final1 | met |
 | vddd_after_vdda (READY while VDDD rises) | at most 0.1 V | 0.85 uV | | | build/run_final1 | met |
-| clock_pause (8 us pause in the last bit) | at most 0.4 mV | stalled at 0.33 us (0.115 in CI) | | | build/run_final1 | open |
+| clock_pause (8 us pause in the last bit) | at most 0.4 mV | 0.115 | | | build/run_su1 | met |
 | ramp_calibration (100 us ramp to 3.6 V, 5 mV injected) | at most 0.4 mV | 0.042 | | | build/run_final1 | met |
 | rules: LU.b, wide-metal spacing (drawn GDS) | at most 20 um, none | 11.25 um, 0 | | | CI | met |
 
 "Stalled" marks a run in which ngspice stopped with a timestep too small; it gives no figure, so
-its row stays open in signoff/pending. Both stalls came with the 8 pF on x and did not happen in
-CI. The offset after calibration and the 8 pF are explained in doc/design_review.rst (C1) and
+its row stays open in signoff/pending. Two such stalls (startup at tt with the 100 us ramp, and the
+clock pause) came from a floating midpoint in the bias's start-up pull-up, and went with it
+(doc/failures.md). The offset after calibration and the 8 pF are explained in doc/design_review.rst (C1) and
 doc/failures.md. The rows of the Python model and of the logic's bench and flow are open, because
 those parts are not built yet; they stand in signoff/pending with the rest of what is not met.
 
