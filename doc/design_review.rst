@@ -226,8 +226,11 @@ sign-off run; its figures are quoted only where that capacitor cannot move them.
        In the run CI offset_cal still missed: slow_cold sample 7 ended at 0.616 mV, and tt
        sample 3 stopped in ngspice as cal rose; tt and fast_hot reached 0.318 and 0.344 mV. With
        the 8 pF on x that came after it, slow_cold samples 1 to 7 end at 0.009 to 0.274 mV
-       (sample 7 at 0.035 mV) and -9.5 mV injected at 0.077 mV (drawn, run build/run_sc7cx). The
-       whole row has not been run with it, so offset_cal stays in signoff/pending.
+       (sample 7 at 0.035 mV) and -9.5 mV injected at 0.077 mV (drawn, run build/run_sc7cx). A
+       whole run of that revision gave at most 0.401, 0.420 and 0.3996 mV at tt, slow_cold and
+       fast_hot (run build/run_ci8pf): a few samples still take the last bit wrong, with 10 to 13
+       mV of comparator offset at the StrongARM gates against about 16 mV a trim LSB, so
+       offset_cal stays in signoff/pending (attempts 5 and 6 in doc/failures.md).
    * - C2
      - No bench read more than codes 0, 32 and 63 of the trim DAC. The M-2M ladder of 1u/10u
        units was estimated at 0.3 to 0.4 LSB sigma of DNL at mid code.

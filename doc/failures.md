@@ -157,7 +157,8 @@ to -14 V at 0.25 us, while VDDA was at 0.8 V, before it stopped; a debug copy of
 run took it to -3.8 V at 22.7 us. Any small change of the deck moved or removed the stop, which is
 why it came and went with the capacitor. One 0.5u/200u PMOS of the same current has no
 midpoint; with it the startup bench runs through both ramps at all three corners (VREF peak at
-most 1.2153 V, Vce at most 1.284 V) and pause_integrate_last gives 0.115 mV (runs build/run_su1 and build/run_su2).
+most 1.2153 V, Vce at most 1.284 V) and pause_integrate_last gives 0.115 mV (runs build/run_su1
+and build/run_su2).
 
 ## Calibration logic and shifters
 
@@ -271,6 +272,29 @@ code 5 with 0.31 to 0.34 mV. Attempts at the offset_cal row so far:
    samples was 0.344 mV at fast_hot (sample 1) and 0.318 mV at tt (sample 1), but slow_cold sample
    7 ended at 0.616 mV, and tt sample 3 stopped in ngspice with a timestep too small at 10.21 us,
    the instant cal rose.
+5. 8 pF from x to VDDA (the phase margin entry above). A whole sign-off run of that revision on a
+   clean clone, stopped after its cal bench, gave at most 0.401 mV at tt (sample 5), 0.420 mV at
+   slow_cold (sample 18) and 0.3996 mV at fast_hot, and tt sample 3 stopped in ngspice at 0.57 us
+   (drawn core; run folders copied to build/run_ci8pf). In a copy of tt sample 5's deck with the
+   latch nodes saved, the last bit (code 39 with half) held the StrongARM's gates 13 mV apart the
+   wrong way and was still decided high: the precharge devices lift both outputs about 0.4 V over
+   VDDA as arm rises, the outputs part by a few mV before the inner nodes do, and the cross pair
+   regenerates on that. Code 38 would have given 0.05 mV.
+6. The StrongARM's tail from 0.6u/0.5u to 0.6u/4u, so the input pair integrates for longer before
+   the cross pair regenerates. That copy of tt sample 5 then ended on code 38 with 0.049 mV (the
+   cross pairs at 2u/1u alone, or with 75 fF hold capacitors, left it on code 39). Over 20 samples
+   a corner (`signoff sim signoff/faitrim.toml cal --samples 20`, run build/run_tail1, drawn core,
+   stopped after 48 of the 60 runs; the bias's start-up change before it drew other samples) it
+   gave at most 0.522 mV at tt (sample 6), 0.982 mV at slow_cold (samples 4, 8 and 20 stayed on
+   code 32 with about their offset before the search) and 0.402 mV at fast_hot, and tt sample 11
+   stopped in ngspice with a timestep too small at 10.71 us, the instant cal rose, in the npn
+   array. The tail went back to 0.6u/0.5u. In a copy of tt sample 6's deck the last bit (code 31
+   with half) held the gates 10 mV apart the right way (y 21 mV above m) and was decided low
+   with either tail. At the last bit about 27 mV a trim LSB reaches y and, after the followers'
+   lag, about 16 mV the gates, while the comparator's offset reaches 10 to 13 mV in the worst
+   samples. Meeting 0.4 mV over 60 samples needs that offset well under a third of an LSB at the
+   gates: a longer integration in each bit (a fourth clock cycle, about 3 us more of settle), or
+   larger followers and StrongARM inputs, are the next things to try.
 
 The row stays in signoff/pending.
 
