@@ -16,7 +16,7 @@ LAYOUTS = build/layout/npn_array.gds build/layout/ota_input.gds
 RTL_SOURCES = rtl/faitrim_cal.sv
 COSIM_SOURCES = $(RTL_SOURCES) benches/inc/faitrim_cal_cosim.sv
 
-.PHONY: all rtl venv layout snapshots trim settle test signoff review crossings plots clean
+.PHONY: all rtl venv gds layout snapshots trim settle test signoff review crossings plots clean
 
 # main job: trim search and the whole reference at the typical corner
 all: trim settle
@@ -35,8 +35,10 @@ build/rtl/faitrim_cal.vvp: $(COSIM_SOURCES)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -s faitrim_cal_cosim -o $@ $(COSIM_SOURCES)
 
-# the drawn core: Magic writes each GDS from its script
-layout: $(LAYOUTS) build/layout/npn_array_pex.spice
+# the drawn core: Magic writes each GDS from its script, and the npn array is extracted for the benches
+gds: $(LAYOUTS)
+
+layout: gds build/layout/npn_array_pex.spice
 
 # Magic stops reading a script at its first error and still exits 0, so the GDS is
 # removed first and must exist afterwards.

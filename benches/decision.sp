@@ -99,7 +99,7 @@ xlatch vdda 0 y m cal_in calb_in eq lclk ilatch cal calb comp trip latch
 option sparse
 save cp cn comp
 let high = @vsupply[dc]
-let delvto_own = @n.xota.xinput.xinp.nsg13_hv_nmos[delvto]
+let delvto_own = @n.xota.xloady.nsg13_hv_pmos[delvto]
 let code0 = @vheld0[dc]
 let code1 = @vheld1[dc]
 let code2 = @vheld2[dc]
@@ -138,8 +138,10 @@ let vos_high = $value
 let lsb = abs(vos_low - vos_high) / 63
 
 * null at the code under test
-* The + device's threshold is the test input. The shift that brings the closed loop to zero input
-* offset is where an ideal comparator would flip, because stage 1 then gives y no current.
+* The threshold of the first stage's y-side load (xloady in ota.spice) is the test input: it is not
+* drawn, so it has the same name on the schematic and the drawn core. The shift that brings the
+* closed loop to zero input offset is where an ideal comparator would flip, because stage 1 then
+* gives y no current. Shifts are turned into input offset through the measured slope.
 alter vheld0 dc = code0
 alter vheld1 dc = code1
 alter vheld2 dc = code2
@@ -153,7 +155,7 @@ destroy
 setplot const
 let vos_code = $value
 let probe = 1m
-alter @n.xota.xinput.xinp.nsg13_hv_nmos[delvto] = delvto_own + probe
+alter @n.xota.xloady.nsg13_hv_pmos[delvto] = delvto_own + probe
 op
 let value = v(cp) - v(cn)
 set value = "$&value"
@@ -161,6 +163,14 @@ destroy
 setplot const
 let slope = ($value - vos_code) / probe
 let shift_null = -vos_code / slope
+* one trim LSB as a threshold shift of the load
+let lsb_shift = lsb / abs(slope)
+* ngspice only warns when alter names no device, so the shift is read back
+let moved = @n.xota.xloady.nsg13_hv_pmos[delvto] - delvto_own
+if abs(moved - probe) gt 1e-9
+  echo "error: the threshold shift did not reach xloady"
+  quit 1
+end
 
 * back to the closed loop on mid code with half low before tstart, as after reset
 alter vhalfheld dc = 0
@@ -178,17 +188,17 @@ let errors = vector(2)
 let history_value = 0
 while history_value < 2
   alter vhistory dc = history_value
-  let span = 2 * lsb
+  let span = 2 * lsb_shift
   let bracketed = 0
   while bracketed = 0
-    alter @n.xota.xinput.xinp.nsg13_hv_nmos[delvto] = delvto_own + shift_null - span
+    alter @n.xota.xloady.nsg13_hv_pmos[delvto] = delvto_own + shift_null - span
     tran 10n 3.95u
     let value = v(comp)[length(v(comp)) - 1]
     set value = "$&value"
     destroy
     setplot const
     let decision_low = $value gt high / 2
-    alter @n.xota.xinput.xinp.nsg13_hv_nmos[delvto] = delvto_own + shift_null + span
+    alter @n.xota.xloady.nsg13_hv_pmos[delvto] = delvto_own + shift_null + span
     tran 10n 3.95u
     let value = v(comp)[length(v(comp)) - 1]
     set value = "$&value"
@@ -198,7 +208,7 @@ while history_value < 2
     if decision_low ne decision_high
       let bracketed = 1
     else
-      if span gt 20 * lsb
+      if span gt 20 * lsb_shift
         let bracketed = 2
       else
         let span = span * 2
@@ -213,7 +223,7 @@ while history_value < 2
     let step = 0
     while step < 7
       let middle = (low + top) / 2
-      alter @n.xota.xinput.xinp.nsg13_hv_nmos[delvto] = delvto_own + middle
+      alter @n.xota.xloady.nsg13_hv_pmos[delvto] = delvto_own + middle
       tran 10n 3.95u
       let value = v(comp)[length(v(comp)) - 1]
       set value = "$&value"
@@ -227,7 +237,7 @@ while history_value < 2
       end
       let step = step + 1
     end
-    let errors[history_value] = ((low + top) / 2 - shift_null) / lsb
+    let errors[history_value] = ((low + top) / 2 - shift_null) / lsb_shift
   end
   let history_value = history_value + 1
 end
@@ -236,7 +246,8 @@ let lsb_mv = 1000 * lsb
 let error_up_lsb = errors[0]
 let error_down_lsb = errors[1]
 let error_lsb = vecmax(abs(errors))
-let null_mv = 1000 * shift_null
+* the input offset that the search has to null at the code under test
+let null_mv = -1000 * vos_code
 print lsb_mv null_mv error_up_lsb error_down_lsb error_lsb
 .endc
 .end

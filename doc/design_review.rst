@@ -221,6 +221,8 @@ sign-off run; its figures are quoted only where that capacitor cannot move them.
        configuration, at most 0.3 LSB over 20 samples at every corner.
      - decision_error 0.266, 0.234 and 0.297 LSB at tt, slow_cold and fast_hot (schematic, `signoff
        sim signoff/faitrim.toml decision --corner CORNER --schematic`, runs build/runs/dec_*_v6).
+       On the drawn core the bench's threshold step had to move to the y-side load, and tt then
+       gives up to 0.547 LSB (run build/run_dec_load), so decision_error is open again.
        With the longer wait the offset before the search at slow_cold is 0.7 to 2.1 mV and the
        five samples run end at 0.036 to 0.339 mV (drawn, run build/run_sc5b).
        In the run CI offset_cal still missed: slow_cold sample 7 ended at 0.616 mV, and tt
@@ -228,9 +230,11 @@ sign-off run; its figures are quoted only where that capacitor cannot move them.
        the 8 pF on x that came after it, slow_cold samples 1 to 7 end at 0.009 to 0.274 mV
        (sample 7 at 0.035 mV) and -9.5 mV injected at 0.077 mV (drawn, run build/run_sc7cx). A
        whole run of that revision gave at most 0.401, 0.420 and 0.3996 mV at tt, slow_cold and
-       fast_hot (run build/run_ci8pf): a few samples still take the last bit wrong, with 10 to 13
-       mV of comparator offset at the StrongARM gates against about 16 mV a trim LSB, so
-       offset_cal stays in signoff/pending (attempts 5 and 6 in doc/failures.md).
+       fast_hot (run build/run_ci8pf), and after the bias's start-up change, which draws other
+       samples, 0.522, 0.982 and 0.529 mV (run build/run_ci7af): a few samples take the last bit
+       wrong, with 10 to 13 mV of comparator offset at the StrongARM gates against about 16 mV a
+       trim LSB, and three slow_cold samples take the first bit wrong, so offset_cal stays in
+       signoff/pending (attempts 5 and 6 in doc/failures.md).
    * - C2
      - No bench read more than codes 0, 32 and 63 of the trim DAC. The M-2M ladder of 1u/10u
        units was estimated at 0.3 to 0.4 LSB sigma of DNL at mid code.

@@ -75,9 +75,9 @@ samples at each corner unless the row says otherwise.
 | npn_vce (trimmed, in operation) | at most 0.6 V | 0.456 | 0.437 | 0.473 | CI | met |
 | pair_offset_sigma (20 samples) | at most 3 mV | 1.39 | | | CI | met |
 | trim_span_low, trim_span_high | at least 10 mV | 11.10, 10.80 | 11.58, 11.28 | 10.93, 10.62 | CI | met |
-| decision_error (20 samples) | at most 0.3 LSB | 0.266 | 0.234 | 0.297 | build/runs/dec_*_v6, schematic | met on the schematic |
+| decision_error (20 samples) | at most 0.3 LSB | 0.547 (8 samples, drawn) | 0.234 (schematic, earlier draws) | 0.297 (schematic, earlier draws) | build/run_dec_load, build/runs/dec_*_v6 | open |
 | dac_dnl, dac_monotonic (20 samples) | at most 0.5 LSB, none | 0.388, 0 (0.328 on the schematic) | 0.335, 0 | 0.236, 0 | tt drawn in CI; slow_cold and fast_hot build/runs/dnl_*_2u20u, schematic | met |
-| offset_cal (worst of 20 samples) | at most 0.4 mV | 0.401 (19 samples, 1 stalled) | 0.420 | 0.3996 | build/run_ci8pf | open |
+| offset_cal (worst of 20 samples) | at most 0.4 mV | 0.522 | 0.982 | 0.529 | build/run_ci7af | open |
 | startup (1 us, 100 us ramps, clock idle) | 1.14 to 1.26 V | 1.1997 | 1.2051 | 1.1936 | build/run_su1, build/run_su2 | met |
 | startup_overshoot (peak of VREF) | at most 1.26 V | 1.2117 | 1.2153 | 1.2066 | build/run_su1, build/run_su2 | met |
 | startup_vce (largest npn Vce during power-up) | at most 1.4 V | 1.285 | 1.284 | 1.141 | build/run_su1, build/run_su2 | met |
