@@ -222,7 +222,7 @@ sign-off run; its figures are quoted only where that capacitor cannot move them.
      - decision_error 0.266, 0.234 and 0.297 LSB at tt, slow_cold and fast_hot (schematic, `signoff
        sim signoff/faitrim.toml decision --corner CORNER --schematic`, runs build/runs/dec_*_v6).
        On the drawn core the bench's threshold step had to move to the y-side load, and tt then
-       gives up to 0.547 LSB (run build/run_dec_load), so decision_error is open again.
+       gives 0.641 LSB over 20 samples (run build/run_ci3), so decision_error is open again.
        With the longer wait the offset before the search at slow_cold is 0.7 to 2.1 mV and the
        five samples run end at 0.036 to 0.339 mV (drawn, run build/run_sc5b).
        In the run CI offset_cal still missed: slow_cold sample 7 ended at 0.616 mV, and tt
@@ -349,7 +349,10 @@ C1 and C2 went in; the sign-off run covers those benches at slow_cold again.
      - phase margin 7.7 degrees at 4.8 MHz, after the fix 66.5 degrees at 1.49 MHz (run
        build/run_loopcx8c). Startup 1.2061 V with a peak of 1.2198 V, trim span 10.95 and
        10.65 mV. The latch bench had not finished after 30 minutes while the whole sign-off run
-       shared the machine, so it has no outcome (run build/crossings/passives)
+       shared the machine, so it has no outcome (run build/crossings/passives). Run again alone
+       it timed out once more (run build/cross_latch_pv), and a direct ngspice run of its deck
+       found its operating point only through the transient fallback and had used 30 minutes of
+       CPU without finishing when it was stopped
 
 The three failures had one cause, which the whole sign-off run then showed at the specification's
 own corners too (16.1, 14.2 and 23.7 degrees). The first cut's comparator kept a 4 pF copy of x that

@@ -50,54 +50,51 @@ run vddd_loss at tt).
 
 ## Results
 
-The figures below are from the circuit of this revision, with npn_array and ota_input simulated
-from their extracted layouts and every other cell from its schematic ("drawn" below), at the
+The figures below are from the whole sign-off run of this circuit: `make test` on a clean clone
+(run "CI" below; its report, table and run logs are copied to build/run_ci3), with npn_array and
+ota_input simulated from their extracted layouts and every other cell from its schematic, at the
 corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, worst-case passives
-and npn) and fast_hot (ff, 3.6 V, 125 C, best-case passives and npn). No whole sign-off run of this
-revision has been made. The last one, `make test` on a clean clone of the revision before the
-error amplifier gained 8 pF on x (run "CI" below, build/signoff/faitrim in that clone), was still
-running when this table was written, and its finished benches give the rows that the capacitor
-cannot move: DC points, the trim and the benches that read a settled offset. Every row that a loop's dynamics can move was run again afterwards with `signoff sim
-signoff/faitrim.toml BENCH` into the folder named. Rows with samples use 20 fixed-seed mismatch
-samples at each corner unless the row says otherwise.
+and npn) and fast_hot (ff, 3.6 V, 125 C, best-case passives and npn). Rows with samples use 20
+fixed-seed mismatch samples at each corner unless the row says otherwise. The run ended SIGNOFF
+OPEN: every row that failed is in signoff/pending.
 
 | row | limit | tt | slow_cold | fast_hot | run | status |
 |---|---|---|---|---|---|---|
-| tc (box method, -40 to 125 C, after trim) | at most 15 ppm/C | 0.93 | 1.75 | 1.14 | CI | met |
-| tc_stretch | at most 8 ppm/C | 0.93 | 1.75 | 1.14 | CI | met |
-| tc_mismatch (10 samples at tt), trim_codes_inside | at most 15 ppm/C, no code at an end | 1.04 to 2.11, 0 | | | CI and build/run_tc_mm10b | met |
-| vref_typical, vref (trimmed, calibrated) | 1.188 to 1.212 V, 1.176 to 1.224 V | 1.2000 | 1.1978 | 1.2004 | build/run_final1 | met |
-| settle (ramp start to VREF within 0.1 %) | at most 40 us | 25.21 | 26.71 | 25.21 | build/run_final1 | met |
-| supply_current (after calibration) | at most 100 uA | 44.4 | 32.7 | 62.4 | build/run_final1 | met |
-| psrr at 1 kHz | at least 50 dB | 53.2 | 52.0 | 53.4 | build/run_pncx | met |
-| phase_margin, 5 pF | at least 55 deg | 64.9 | 70.7 | 61.1 | build/run_loopcx8a, build/run_loopcx8d | met |
-| noise, 0.1 to 10 Hz (.noise estimate) | at most 10 uVrms | 7.44 | 6.56 | 8.80 | build/run_pncx | met |
+| tc (box method, -40 to 125 C, after trim) | at most 15 ppm/C | 0.92 | 1.69 | 1.14 | CI | met |
+| tc_stretch | at most 8 ppm/C | 0.92 | 1.69 | 1.14 | CI | met |
+| tc_mismatch (10 samples at tt), trim_codes_inside | at most 15 ppm/C, no code at an end | 0.99 to 3.82, 0 | | | CI | met |
+| vref_typical, vref (trimmed, calibrated) | 1.188 to 1.212 V, 1.176 to 1.224 V | 1.2000 | 1.1978 | 1.2004 | CI | met |
+| settle (ramp start to VREF within 0.1 %) | at most 40 us | 25.71 | 26.71 | 26.21 | CI | met |
+| supply_current (after calibration; the row is at tt) | at most 100 uA | 44.4 | 32.7 | 62.4 | CI | met |
+| psrr at 1 kHz | at least 50 dB | 53.2 | 52.0 | 53.4 | CI | met |
+| phase_margin, 5 pF | at least 55 deg | 64.9 | 70.7 | 61.1 | CI | met |
+| noise, 0.1 to 10 Hz (.noise estimate) | at most 10 uVrms | 7.44 | 6.56 | 8.80 | CI | met |
 | npn_vce (trimmed, in operation) | at most 0.6 V | 0.456 | 0.437 | 0.473 | CI | met |
-| pair_offset_sigma (20 samples) | at most 3 mV | 1.39 | | | CI | met |
+| pair_offset_sigma (20 samples at tt) | at most 3 mV | 1.39 | | | CI | met |
 | trim_span_low, trim_span_high | at least 10 mV | 11.10, 10.80 | 11.58, 11.28 | 10.93, 10.62 | CI | met |
-| decision_error (20 samples) | at most 0.3 LSB | 0.547 (8 samples, drawn) | 0.234 (schematic, earlier draws) | 0.297 (schematic, earlier draws) | build/run_dec_load, build/runs/dec_*_v6 | open |
-| dac_dnl, dac_monotonic (20 samples) | at most 0.5 LSB, none | 0.388, 0 (0.328 on the schematic) | 0.335, 0 | 0.236, 0 | tt drawn in CI; slow_cold and fast_hot build/runs/dnl_*_2u20u, schematic | met |
-| offset_cal (worst of 20 samples) | at most 0.4 mV | 0.522 | 0.982 | 0.529 | build/run_ci7af | open |
-| startup (1 us, 100 us ramps, clock idle) | 1.14 to 1.26 V | 1.1997 | 1.2051 | 1.1936 | build/run_su1, build/run_su2 | met |
-| startup_overshoot (peak of VREF) | at most 1.26 V | 1.2117 | 1.2153 | 1.2066 | build/run_su1, build/run_su2 | met |
-| startup_vce (largest npn Vce during power-up) | at most 1.4 V | 1.285 | 1.284 | 1.141 | build/run_su1, build/run_su2 | met |
+| cal_ends (9.5 mV injected at each end) | at most 0.4 mV | 0.050 | 0.165 | 0.093 | CI | met |
+| decision_error (20 samples at tt) | at most 0.3 LSB | 0.641 | | | CI | open |
+| dac_dnl, dac_monotonic (20 samples at tt) | at most 0.5 LSB, none | 0.388, 0 | | | CI | met |
+| offset_cal (worst of 20 samples) | at most 0.4 mV | 0.522 | 0.982 | 0.529 | CI | open |
+| startup (1 us, 100 us ramps, clock idle) | 1.14 to 1.26 V | 1.1997 | 1.2051 | 1.1936 | CI | met |
+| startup_overshoot (peak of VREF) | at most 1.26 V | 1.2117 | 1.2153 | 1.2066 | CI | met |
+| startup_vce (largest npn Vce during power-up) | at most 1.4 V | 1.285 | 1.284 | 1.140 | CI | met |
 | shifter_gate (gated shifter with analog_ok low) | at most 0.1 V | 1.6 nV | 6 pV | 1.4 uV | CI | met |
-| vddd_loss_loop, vddd_loss_code | loop closed, code 32 | 1, 32 | | | build/run_final1 | met |
-| vddd_after_vdda (READY while VDDD rises) | at most 0.1 V | 0.85 uV | | | build/run_final1 | met |
-| clock_pause (8 us pause in the last bit) | at most 0.4 mV | 0.115 | | | build/run_su1 | met |
-| ramp_calibration (100 us ramp to 3.6 V, 5 mV injected) | at most 0.4 mV | 0.042 | | | build/run_final1 | met |
+| vddd_loss_loop, vddd_loss_code | loop closed, code 32 | 1, 32 | | | CI | met |
+| vddd_after_vdda (READY while VDDD rises) | at most 0.1 V | 0.85 uV | | | CI | met |
+| clock_pause (8 us pause in the last bit) | at most 0.4 mV | 0.115 | | | CI | met |
+| ramp_calibration (100 us ramp to 3.6 V, 5 mV injected) | at most 0.4 mV | 0.042 | | | CI | met |
 | rules: LU.b, wide-metal spacing (drawn GDS) | at most 20 um, none | 11.25 um, 0 | | | CI | met |
 
-"Stalled" marks a run in which ngspice stopped with a timestep too small; it gives no figure, so
-its row stays open in signoff/pending. Two such stalls (startup at tt with the 100 us ramp, and the
-clock pause) came from a floating midpoint in the bias's start-up pull-up, and went with it
-(doc/failures.md). The offset after calibration and the 8 pF are explained in doc/design_review.rst (C1) and
-doc/failures.md. The rows of the Python model and of the logic's bench and flow are open, because
-those parts are not built yet; they stand in signoff/pending with the rest of what is not met.
+The offset after calibration and the comparator's decision error miss their limits for one cause:
+in a few samples the comparator's own offset, 10 to 13 mV at the StrongARM gates, is close to the
+16 mV that one trim LSB puts there at the last bit, and at slow_cold three samples take their
+first bit wrong (doc/design_review.rst, C1, and doc/failures.md). The rows of the Python model and
+of the logic's bench and flow are open, because those parts are not built yet; they stand in
+signoff/pending with the rest of what is not met.
 
 The trimmed curves and the power-up with calibration are in doc/vref_temperature.png and
-doc/power_up.png (`make plots` after a sign-off run); they were last drawn before the drawn core
-and the power-up hold, and are not redrawn yet.
+doc/power_up.png, drawn by `make plots` from run CI.
 
 ### Calibration comparator and trim DAC
 
@@ -120,8 +117,11 @@ a leg keeps its current when y swings low at 2.7 V.
 | dac_monotonic (20 samples) | 0 | 0 | 0 | 0 | dnl_*_2u20u |
 
 Every figure in this table is from the schematic, made by `signoff sim signoff/faitrim.toml BENCH
---corner CORNER --samples 20 --schematic`, and is the worst of the samples run. The offset after
-calibration with this comparator is in the results table above.
+--corner CORNER --samples 20 --schematic` before the 8 pF on x and the bias's start-up change,
+which draw other mismatch samples, and is the worst of the samples run. The decision bench then
+stepped the threshold of the + input device; it now steps the y-side load, which the drawn input
+stage keeps, and on the drawn core gives 0.641 LSB at tt (results table, run CI). The offset
+after calibration with this comparator is in the results table above.
 
 ## Drawn core
 

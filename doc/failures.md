@@ -282,27 +282,27 @@ code 5 with 0.31 to 0.34 mV. Attempts at the offset_cal row so far:
    regenerates on that. Code 38 would have given 0.05 mV.
 6. The StrongARM's tail from 0.6u/0.5u to 0.6u/4u, so the input pair integrates for longer before
    the cross pair regenerates. That copy of tt sample 5 then ended on code 38 with 0.049 mV (the
-   cross pairs at 2u/1u alone, or with 75 fF hold capacitors, left it on code 39). Over 20 samples
-   a corner (`signoff sim signoff/faitrim.toml cal --samples 20`, run build/run_tail1, drawn core,
-   stopped after 48 of the 60 runs; the bias's start-up change before it drew other samples) it
-   gave at most 0.522 mV at tt (sample 6), 0.982 mV at slow_cold (samples 4, 8 and 20 stayed on
-   code 32 with about their offset before the search) and 0.402 mV at fast_hot, and tt sample 11
-   stopped in ngspice with a timestep too small at 10.71 us, the instant cal rose, in the npn
-   array. The tail went back to 0.6u/0.5u. With it, the whole sign-off run on a clean clone of
-   the commit that took it back gave the same three worst samples (0.522 mV at tt sample 6, 0.982
-   mV at slow_cold sample 4, 0.529 mV at fast_hot), so the tail was not their cause, and tt sample
-   11 ran through (0.070 mV). In a copy of tt sample 6's deck the last bit (code 31 with half)
-   held the gates 10 mV apart the right way (y 21 mV above m) and was decided low with either
-   tail; the followers alone put 5.5 mV of that sample's offset between y and the gates. The three
-   slow_cold samples that stay on code 32 have offsets of -0.87 to -1.11 mV before the search, so
-   their first bit (code 32 with half) was decided high against about -1.2 mV. The latch cell
-   already notes that at slow_cold the first bit is not covered by the eq sinks, because the
-   latch's bias only starts when cal rises; a first bit whose decision is discarded while the
-   followers and their bias settle is the fix to try there. At the last bit about 27 mV a trim LSB reaches y and, after the followers'
-   lag, about 16 mV the gates, while the comparator's offset reaches 10 to 13 mV in the worst
-   samples. Meeting 0.4 mV over 60 samples needs that offset well under a third of an LSB at the
-   gates: a longer integration in each bit (a fourth clock cycle, about 3 us more of settle), or
-   larger followers and StrongARM inputs, are the next things to try.
+   cross pairs at 2u/1u alone, or with 75 fF hold capacitors, left it on code 39). Over 20 samples a
+   corner (`signoff sim signoff/faitrim.toml cal --samples 20`, run build/run_tail1, drawn core,
+   stopped after 48 of the 60 runs; the bias's start-up change before it drew other samples) it gave
+   at most 0.522 mV at tt (sample 6), 0.982 mV at slow_cold (samples 4, 8 and 20 stayed on code 32
+   with about their offset before the search) and 0.402 mV at fast_hot, and tt sample 11 stopped in
+   ngspice with a timestep too small at 10.71 us, the instant cal rose, in the npn array. The tail
+   went back to 0.6u/0.5u. With it, the whole sign-off run on a clean clone of the commit that took
+   it back gave the same three worst samples (0.522 mV at tt sample 6, 0.982 mV at slow_cold sample
+   4, 0.529 mV at fast_hot; runs build/run_ci7af and build/run_ci3), so the tail was not their
+   cause, and tt sample 11 ran through (0.070 mV). In a copy of tt sample 6's deck the last bit
+   (code 31 with half) held the gates 10 mV apart the right way (y 21 mV above m) and was decided
+   low with either tail; the followers alone put 5.5 mV of that sample's offset between y and the
+   gates. The three slow_cold samples that stay on code 32 have offsets of -0.87 to -1.11 mV before
+   the search, so their first bit (code 32 with half) was decided high against about -1.2 mV. The
+   latch cell already notes that at slow_cold the first bit is not covered by the eq sinks, because
+   the latch's bias only starts when cal rises; a first bit whose decision is discarded while the
+   followers and their bias settle is the fix to try there. At the last bit about 27 mV a trim LSB
+   reaches y and, after the followers' lag, about 16 mV the gates, while the comparator's offset
+   reaches 10 to 13 mV in the worst samples. Meeting 0.4 mV over 60 samples needs that offset well
+   under a third of an LSB at the gates: a longer integration in each bit (a fourth clock cycle,
+   about 3 us more of settle), or larger followers and StrongARM inputs, are the next things to try.
 
 The row stays in signoff/pending.
 
@@ -315,8 +315,9 @@ y-side load xloady, which is not drawn, reads the shift back, and turns shifts i
 through the slope it measures, where it had divided a threshold shift by an input-offset LSB. At
 tt on the drawn core 4 of the 8 samples that finished exceed 0.3 LSB, worst 0.547 LSB at sample
 3 (`signoff sim signoff/faitrim.toml decision --samples 20`, run build/run_dec_load, stopped
-after those samples). That is the comparator offset that offset_cal shows, and decision_error
-joins it in signoff/pending.
+after those samples), and the whole sign-off run on a clean clone gives 0.641 LSB (sample 18),
+with 5 of 20 samples over 0.3 LSB (run build/run_ci3). That is the comparator offset that
+offset_cal shows, and decision_error joins it in signoff/pending.
 
 **Power-up ramps that stop in ngspice.** Two runs of the second sign-off run stopped with a
 timestep too small while the supplies ramped: startup at slow_cold with a 1 us ramp (3.78 us, node
