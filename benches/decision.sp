@@ -246,7 +246,7 @@ let lsb_mv = 1000 * lsb
 let error_up_lsb = errors[0]
 let error_down_lsb = errors[1]
 let error_lsb = vecmax(abs(errors))
-* the input offset that the search has to null at the code under test
+* the correction that the search has to make at the code under test, as an input offset
 let null_mv = -1000 * vos_code
 print lsb_mv null_mv error_up_lsb error_down_lsb error_lsb
 .endc
