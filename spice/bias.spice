@@ -22,8 +22,9 @@ xrcas pp pc vss rppd w=1u l=800u              $ 200 kOhm, 0.2 V cascode step kee
 * start-up
 * The pull-up is an always-on long PMOS of about 0.2 uA. When the loop is off,
 * start pulls the cascode gate line down until vn rises and xmsen takes start low again.
-* One 200u device, not two 100u halves: the midpoint of the pair was held by nothing
-* but two off channels, and during power-up ngspice drove it to -14 V and stopped.
+* One 200u device, the same W/L as the two 100u halves it replaces: their midpoint was
+* held only through the two long channels, and during power-up, with the channels
+* barely conducting, ngspice drove it to -14 V and stopped.
 xmpu start vss vdda vdda sg13_hv_pmos w=0.5u l=200u $ weak pull-up, about 0.2 uA
 xmsen start vn vss vss sg13_hv_nmos w=20u l=1u     $ loop running: sinks the pull-up
 xmkick pc start vss vss sg13_hv_nmos w=1u l=2u     $ kicks the loop, off once start is low

@@ -150,13 +150,13 @@ VDDA at 2.7 V, and 61.7 and 66.5 degrees at the two passives crossings (runs bui
 to build/run_loopcx8e, drawn core). With the 8 pF in place two runs stopped in ngspice with a
 timestep too small: the startup bench's 100 us ramp at tt at 84.0 us (node of1 of the bias) and
 the review run pause_integrate_last at 0.33 us, during the supply ramp (run build/run_final1). The
-same decks had run through before the capacitor. Both stalls came from the bias's start-up
-pull-up, two 0.5u/100u PMOS in series: their midpoint su1 was held by nothing but two off
-channels, and a debug copy of the clock-pause run that saved every node showed ngspice driving it
+same decks had run through before the capacitor. Both point at the bias's start-up pull-up,
+two 0.5u/100u PMOS in series: their midpoint su1 was held only through the two long channels,
+which barely conduct while VDDA rises, and a debug copy of the clock-pause run that saved every node showed ngspice driving it
 to -14 V at 0.25 us, while VDDA was at 0.8 V, before it stopped; a debug copy of the 100 us startup
 run took it to -3.8 V at 22.7 us. Any small change of the deck moved or removed the stop, which is
-why it came and went with the capacitor. One 0.5u/200u PMOS of the same current has no
-midpoint; with it the startup bench runs through both ramps at all three corners (VREF peak at
+why it came and went with the capacitor, and why a run that passes now does not prove the cause.
+One 0.5u/200u PMOS of the same W/L has no midpoint; with it the startup bench runs through both ramps at all three corners (VREF peak at
 most 1.2153 V, Vce at most 1.284 V) and pause_integrate_last gives 0.115 mV (runs build/run_su1
 and build/run_su2).
 
