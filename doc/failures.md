@@ -143,22 +143,22 @@ it. Once the comparator read y against m, x lost it, and the whole sign-off run 
 gave 16.1, 14.2 and 23.7 degrees of phase margin at tt, slow_cold and fast_hot with the crossover
 near 4.8 MHz (`make test` on a clean clone), and the crossings 31.0, 25.4 and 7.7 degrees (runs
 build/crossings/fast_hot_2v7 and build/crossings/passives). The same 4 pF put back on x gave 47.0
-to 49.5 degrees at the three corners (run build/run_loopcx), because the comparator's follower
-now also loads m. With 8 pF the crossover sits near 1.5 MHz, below the mirror node's pole:
-64.9, 70.7 and 61.1 degrees at tt, slow_cold and fast_hot, 63.5 degrees at fast_hot with
-VDDA at 2.7 V, and 61.7 and 66.5 degrees at the two passives crossings (runs build/run_loopcx8a
-to build/run_loopcx8e, drawn core). With the 8 pF in place two runs stopped in ngspice with a
-timestep too small: the startup bench's 100 us ramp at tt at 84.0 us (node of1 of the bias) and
-the review run pause_integrate_last at 0.33 us, during the supply ramp (run build/run_final1). The
-same decks had run through before the capacitor. Both point at the bias's start-up pull-up,
-two 0.5u/100u PMOS in series: their midpoint su1 was held only through the two long channels,
-which barely conduct while VDDA rises, and a debug copy of the clock-pause run that saved every node showed ngspice driving it
+to 49.5 degrees at the three corners (run build/run_loopcx), because the comparator's follower now
+also loads m. With 8 pF the crossover sits near 1.5 MHz, below the mirror node's pole: 64.9, 70.7
+and 61.1 degrees at tt, slow_cold and fast_hot, 63.5 degrees at fast_hot with VDDA at 2.7 V, and
+61.7 and 66.5 degrees at the two passives crossings (runs build/run_loopcx8a to build/run_loopcx8e,
+drawn core). With the 8 pF in place two runs stopped in ngspice with a timestep too small: the
+startup bench's 100 us ramp at tt at 84.0 us (node of1 of the bias) and the review run
+pause_integrate_last at 0.33 us, during the supply ramp (run build/run_final1). The same decks had
+run through before the capacitor. Both point at the bias's start-up pull-up, two 0.5u/100u PMOS in
+series: their midpoint su1 was held only through the two long channels, which barely conduct while
+VDDA rises, and a debug copy of the clock-pause run that saved every node showed ngspice driving it
 to -14 V at 0.25 us, while VDDA was at 0.8 V, before it stopped; a debug copy of the 100 us startup
 run took it to -3.8 V at 22.7 us. Any small change of the deck moved or removed the stop, which is
 why it came and went with the capacitor, and why a run that passes now does not prove the cause.
-One 0.5u/200u PMOS of the same W/L has no midpoint; with it the startup bench runs through both ramps at all three corners (VREF peak at
-most 1.2153 V, Vce at most 1.284 V) and pause_integrate_last gives 0.115 mV (runs build/run_su1
-and build/run_su2).
+One 0.5u/200u PMOS of the same W/L has no midpoint; with it the startup bench runs through both
+ramps at all three corners (VREF peak at most 1.2153 V, Vce at most 1.284 V) and
+pause_integrate_last gives 0.115 mV (runs build/run_su1 and build/run_su2).
 
 ## Calibration logic and shifters
 
