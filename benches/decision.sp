@@ -24,13 +24,12 @@ xwy y 0 cparasitic c=10f
 xwx x 0 cparasitic c=10f
 
 * FSM timing at 2 MHz
-* The loop is closed until tstart. Then come two bits of 1.5 us each, as the FSM runs them: eq for
-* the first 250 ns, lclk from 1 us to the end of the bit, code and lclk change on the same edge.
+* The loop is closed until tstart. Then come two bits of 2 us each, as the FSM runs them: eq for
+* the first 250 ns, lclk from 1.5 us to the end of the bit, code and lclk change on the same edge.
 * The first bit is at code 0 or 63 (set by vhistory), so y swings to one side before the decision
 * bit at the code under test.
-.param tstart=1u tbit=1.5u teq=250n tlclk=1u tedge=5n
+.param tstart=1u tbit=2u teq=250n tlclk=1.5u tedge=5n
 .param tdecide={tstart+tbit}
-.param tread={tstart+2*tbit-50n}
 .param code=32
 vcalin calinsource 0 pwl(0 0 {tstart} 0 {tstart+tedge} {vdd})
 rcalin calinsource cal_in 1k
@@ -192,14 +191,14 @@ while history_value < 2
   let bracketed = 0
   while bracketed = 0
     alter @n.xota.xloady.nsg13_hv_pmos[delvto] = delvto_own + shift_null - span
-    tran 10n 3.95u
+    tran 10n 4.95u
     let value = v(comp)[length(v(comp)) - 1]
     set value = "$&value"
     destroy
     setplot const
     let decision_low = $value gt high / 2
     alter @n.xota.xloady.nsg13_hv_pmos[delvto] = delvto_own + shift_null + span
-    tran 10n 3.95u
+    tran 10n 4.95u
     let value = v(comp)[length(v(comp)) - 1]
     set value = "$&value"
     destroy
@@ -224,7 +223,7 @@ while history_value < 2
     while step < 7
       let middle = (low + top) / 2
       alter @n.xota.xloady.nsg13_hv_pmos[delvto] = delvto_own + middle
-      tran 10n 3.95u
+      tran 10n 4.95u
       let value = v(comp)[length(v(comp)) - 1]
       set value = "$&value"
       destroy

@@ -1,8 +1,9 @@
 // Power-up offset calibration of the faitrim error amplifier.
 // After reset the loop stays closed for 15 cycles, long enough for VREF to slew up from the power-up hold at slow_cold, then cal opens it and a 6-bit
-// successive-approximation search runs MSB first, three cycles a bit: equalise
-// and integrate with the trial code and the half-LSB step, clock the latch, and
-// keep the bit when comp is high. The loop is then closed on the final code and
+// successive-approximation search runs MSB first, four cycles a bit: equalise
+// for half a cycle, integrate with the trial code and the half-LSB step for two
+// and a half, clock the latch for the last one, and keep the bit when comp is
+// high. The loop is then closed on the final code and
 // ready rises 12 cycles later. A watchdog trip during the search, or one that
 // arrives in the settling wait, restarts it.
 
@@ -98,11 +99,9 @@ module faitrim_cal (
                         half <= 1'b0;
                         lclk <= 1'b0;
                         dac <= MID_CODE;
-                    end else if (phase == 2'd0) begin
-                        phase <= 2'd1;
-                    end else if (phase == 2'd1) begin
-                        phase <= 2'd2;
-                        lclk <= 1'b1;
+                    end else if (phase != 2'd3) begin
+                        phase <= phase + 1'b1;
+                        lclk <= (phase == 2'd2);
                     end else begin
                         lclk <= 1'b0;
                         phase <= 2'd0;

@@ -18,23 +18,22 @@ xeq y resetb m vdda sg13_hv_pmos w=0.6u l=0.5u $ a few kOhm
 * followers
 * The StrongARM kicks its gates hard when lclk rises. Matched followers give both gates the same
 * small node, so the kick reaches neither y nor m.
-xfollowy fy y followdrain vss sg13_hv_nmos w=8u l=2u $ 25 nA, 16 um2 for 1.8 mV of offset sigma
+xfollowy fy y followdrain vss sg13_hv_nmos w=8u l=2u $ 25 nA, 16 um2 for 1.8 mV of threshold sigma
 xfollowm fm m followdrain vss sg13_hv_nmos w=8u l=2u $ matched to xfollowy
 xfollowdrain followdrain calb_in vdda vdda sg13_hv_pmos w=1u l=0.5u $ cuts the followers off while cal_in is low
 * Both outputs start from vss and charge up fast when cal_in rises. An unbiased output floats to a
 * level of its own and then slews for more than a microsecond at 25 nA.
 xfollowstarty fy calb_in vss vss sg13_hv_nmos w=0.4u l=0.5u $ empties fy while cal_in is low
 xfollowstartm fm calb_in vss vss sg13_hv_nmos w=0.4u l=0.5u $ empties fm while cal_in is low
-xfollowsinky fy bias vss vss sg13_hv_nmos w=1u l=8u $ half unit, 25 nA
-xfollowsinkm fm bias vss vss sg13_hv_nmos w=1u l=8u $ half unit, 25 nA
+xfollowsinky fy ilatch vss vss sg13_hv_nmos w=2u l=16u $ half unit, 25 nA, long for 0.6 mV of follower offset from its current
+xfollowsinkm fm ilatch vss vss sg13_hv_nmos w=2u l=16u $ matched to xfollowsinky
 * A follower only falls at its sink current. Both sinks take another 200 nA while eq is high, so
 * fy and the held gate behind it are back at y's level when a bit starts, however far y went in the
-* last one. The first bit of a search is not covered at slow_cold, because the bias mirror is still
-* starting during its eq.
+* last one.
 xboostswitchy fy eq boosty vss sg13_hv_nmos w=0.4u l=0.5u $ switch
 xboostswitchm fm eq boostm vss sg13_hv_nmos w=0.4u l=0.5u $ matched to xboostswitchy
-xboostsinky boosty bias vss vss sg13_hv_nmos w=4u l=4u $ four units, 200 nA
-xboostsinkm boostm bias vss vss sg13_hv_nmos w=4u l=4u $ matched to xboostsinky
+xboostsinky boosty ilatch vss vss sg13_hv_nmos w=8u l=8u $ four units, 200 nA
+xboostsinkm boostm ilatch vss vss sg13_hv_nmos w=8u l=8u $ matched to xboostsinky
 xfollowcapy fy vss cap_cmim w=5u l=5u $ 40 fF soaks up the kick, small enough to settle 0.2 us after cal_in rises
 xfollowcapm fm vss cap_cmim w=5u l=5u $ matched to xfollowcapy
 
@@ -55,12 +54,12 @@ xarmn arm armb vss vss sg13_hv_nmos w=0.8u l=0.5u $ drives the StrongARM clock
 
 * StrongARM comparator, resets while arm is low
 xtail tail arm vss vss sg13_hv_nmos w=0.6u l=0.5u $ clocked tail
-xiny diy gy tail vss sg13_hv_nmos w=8u l=1u $ input on the held y follower, 8 um2 for 2.5 mV of offset sigma
-xinm dim gm tail vss sg13_hv_nmos w=8u l=1u $ matched to xiny
-xcrossny outy outm diy vss sg13_hv_nmos w=0.6u l=0.5u $ cross-coupled pair
-xcrossnm outm outy dim vss sg13_hv_nmos w=0.6u l=0.5u $ cross-coupled pair
-xcrosspy outy outm vdda vdda sg13_hv_pmos w=0.6u l=0.5u $ cross-coupled pair
-xcrosspm outm outy vdda vdda sg13_hv_pmos w=0.6u l=0.5u $ cross-coupled pair
+xiny diy gy tail vss sg13_hv_nmos w=16u l=1u $ input on the held y follower, 16 um2 for 1.8 mV of threshold sigma
+xinm dim gm tail vss sg13_hv_nmos w=16u l=1u $ matched to xiny
+xcrossny outy outm diy vss sg13_hv_nmos w=2u l=1u $ cross-coupled pair, 2 um2 for a small share of the offset
+xcrossnm outm outy dim vss sg13_hv_nmos w=2u l=1u $ cross-coupled pair
+xcrosspy outy outm vdda vdda sg13_hv_pmos w=2u l=1u $ cross-coupled pair
+xcrosspm outm outy vdda vdda sg13_hv_pmos w=2u l=1u $ cross-coupled pair
 xresety outy arm vdda vdda sg13_hv_pmos w=1.2u l=1u $ precharge, long so that its turn-off adds little offset
 xresetm outm arm vdda vdda sg13_hv_pmos w=1.2u l=1u $ matched to xresety
 xresetdy diy arm vdda vdda sg13_hv_pmos w=1.2u l=1u $ precharge of the inner node, long as xresety
@@ -86,14 +85,14 @@ xcompp comp qb vdda vdda sg13_hv_pmos w=0.8u l=1u $ output inverter, comp high w
 xcompn comp qb vss vss sg13_hv_nmos w=0.4u l=1u $ output inverter
 
 * ilatch reference
-* ilatch flows only while cal_in is high, so the block draws nothing after calibration.
-xwatchswitch ilatch cal_in bias vss sg13_hv_nmos w=1u l=0.5u $ series switch on ilatch
-xbias bias bias vss vss sg13_hv_nmos w=10u l=4u ng=10 $ ten units take the 0.5 uA
-xbiasoff bias calb_in vss vss sg13_hv_nmos w=0.6u l=0.5u $ holds the mirrors off while cal_in is low
+* ilatch flows whenever the bias runs, so the follower sinks are at their current when cal_in
+* rises. Started with cal_in, the mirrors took about 0.5 us, the followers charged up unloaded and
+* then fell at 25 nA through the whole first bit, which was decided on their slew.
+xbias ilatch ilatch vss vss sg13_hv_nmos w=10u l=4u ng=10 $ ten units take the 0.5 uA
 
 * watchdog ramp
 * The ramp is precharged to VDDA and falls at 25 nA until the detector trips after about 4 us.
-xrampsink ramp bias vss vss sg13_hv_nmos w=1u l=8u $ half unit, 25 nA
+xrampsink ramp ilatch vss vss sg13_hv_nmos w=1u l=8u $ half unit, 25 nA
 xramp ramp vdda cap_cmim w=4u l=4u $ 24 fF plus the detector gate to VDDA, so the ramp starts at VDDA and moves with it
 xprecharge ramp clearb vdda vdda sg13_hv_pmos w=2u l=0.5u $ refills the ramp within the 15 ns edge pulse
 

@@ -1,5 +1,5 @@
 review cal_reference: uninterrupted calibration from a 1 us supply ramp, the reference for the code of the other runs
-.param vos_inject=0 t_end=34u
+.param vos_inject=0 t_end=37u
 .include ../inc/fsm.inc
 .include inc/top.inc
 

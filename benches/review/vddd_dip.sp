@@ -1,5 +1,5 @@
 review vddd_dip: VDDD dips to 0.7 V for 2 us after calibration with VDDA up, and the FSM wakes up in DONE with code 45
-.param vos_inject=0 t_end=60u
+.param vos_inject=0 t_end=63u
 .include ../inc/fsm_cells.inc
 .include inc/top.inc
 .model fsm_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/faitrim_cal.vvp" "+fsm_state=914407427" "+fsm_wake_ns=28000"]

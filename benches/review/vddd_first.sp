@@ -1,5 +1,5 @@
 review vddd_first: VDDD up from the start, VDDA ramps from 20 us to 21 us, RST_N tied to VDDD, clock running
-.param vos_inject=0 t_end=52u
+.param vos_inject=0 t_end=55u
 .include ../inc/fsm.inc
 .include inc/top.inc
 
