@@ -16,7 +16,7 @@ LAYOUTS = build/layout/npn_array.gds build/layout/ota_input.gds
 RTL_SOURCES = rtl/faitrim_cal.sv
 COSIM_SOURCES = $(RTL_SOURCES) benches/inc/faitrim_cal_cosim.sv
 
-.PHONY: all rtl venv gds layout snapshots trim settle test signoff review crossings plots clean
+.PHONY: all rtl venv gds layout snapshots trim settle flow test signoff review crossings plots clean
 
 # main job: trim search and the whole reference at the typical corner
 all: trim settle
@@ -62,6 +62,10 @@ trim: venv
 
 settle: rtl venv
 	$(SIGNOFF) sim $(CONFIG) settle --corner tt
+
+# the calibration logic through the stock OpenROAD flow to a routed layout in build/flow
+flow:
+	flow/run.sh
 
 test: rtl venv
 	$(PYTHON) -m pytest -q tests
