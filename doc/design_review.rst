@@ -91,8 +91,9 @@ run that now covers it. A second reading of the plan later added the cases S1 to
        decision through the trip synchroniser into the settling wait (code 33, 0.471 mV).
      - A watchdog trip during the search or the settling wait returns the FSM to mid code and
        the wait before the search.
-     - clock_pause row (pause in the last bit). Icarus tests of a trip mid-search and in the
-       last bit (tests/test_fsm.py). Pauses in each phase of a bit under make review.
+     - clock_pause row (pause in the last bit). logic_bench row: the fsm bench pauses the clock,
+       high and low, in every phase of every bit, with a modelled watchdog. Pauses in each phase
+       of a bit under make review.
    * - S3
      - medium
      - With a 100 us ramp to 3.6 V and the clock running, the search ran while VDDA still rose.

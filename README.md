@@ -98,89 +98,38 @@ doc/power_up.png, drawn by `make plots` from run CI.
 
 ### Calibration comparator and trim DAC
 
-Each bit of the search starts with y shorted to the mirror node m of stage 1 while eq is high.
-Stage 1 then integrates its output current on y for about 0.75 us, and the comparator reads y
-against m. Two matched NMOS followers (8u/2u) drive the StrongARM through sample switches that
-open when lclk rises, and the StrongARM is clocked from the delayed lclk, so its kick lands on the
-held gates (40 fF each) and never reaches y. y is shorted to m again just after the latch clock,
-so it starts the next bit near m whatever the last code did. While eq is high both followers sink
-another 200 nA, so they are back at y's level when a bit starts.
+Each bit of the search takes four clock cycles. It starts with y shorted to the mirror node m of
+stage 1 while eq is high for half a cycle. Stage 1 then integrates its output current on y for
+1.25 us, and the comparator reads y against m when lclk rises for the last cycle. Two matched NMOS
+followers (8u/2u, each on a 25 nA sink of 2u/16u) drive the StrongARM through sample switches that
+open when lclk rises, and the StrongARM (16u/1u inputs, 2u/1u cross-coupled pairs) is clocked from
+the delayed lclk, so its kick lands on the held gates (40 fF each) and never reaches y. y is shorted
+to m again just after the latch clock, so it starts the next bit near m whatever the last code
+did. While eq is high both followers sink another 200 nA, so they are back at y's level when a bit
+starts. The latch's bias runs whenever the bias block does (0.5 uA), so the followers are at their
+operating point when the first bit starts.
 
 The trim DAC is an M-2M ladder of 2u/20u NMOS units, two in each series element and four in each
 leg, fed with 0.3 uA. Each leg goes to y or to m, and each y switch is a transmission gate, so that
 a leg keeps its current when y swings low at 2.7 V.
 
-| row | limit | tt | slow_cold | fast_hot | runs (build/runs/) |
-|---|---|---|---|---|---|
-| decision_error (20 samples) | at most 0.3 LSB | 0.266 | 0.234 | 0.297 | dec_*_v6 |
-| dac_dnl (20 samples) | at most 0.5 LSB | 0.328 | 0.335 | 0.236 | dnl_*_2u20u |
-| dac_monotonic (20 samples) | 0 | 0 | 0 | 0 | dnl_*_2u20u |
+### Calibration logic
 
-Every figure in this table is from the schematic, made by `signoff sim signoff/faitrim.toml BENCH
---corner CORNER --samples 20 --schematic` before the 8 pF on x and the bias's start-up change,
-which draw other mismatch samples, and is the worst of the samples run. The decision bench then
-stepped the threshold of the + input device; it now steps the y-side load, which the drawn input
-stage keeps, and on the drawn core gives 0.641 LSB at tt (results table, run CI). The offset
-after calibration with this comparator is in the results table above.
-
-## Drawn core
-
-The npn array and the amplifier's input stage are drawn by Magic Tcl scripts in layout/.
-`make layout` writes their GDS to build/layout/, and `make snapshots` draws doc/npn_array.png and
-doc/ota_input.png from it. Each cell has its own configuration of kind analog, in which signoff
-runs the kit's DRC deck, matches the layout against the schematic with Magic and netgen, and
-simulates one row on the extracted netlist.
-
-npn_array places 64 of the kit's npn13G2 cells in an 8 x 8 grid: Q1's four units in the centre,
-the 32 Q2 units around them and 28 dummies on the edge. Neighbouring units overlap their substrate
-rings, every ring line between units is contacted and strapped to vss on Metal1, and a ptap ring
-runs around the array. Collector, emitter and base run along each row on Metal3 and are joined by
-Metal4 columns that end at the ports on the top edge.
-
-ota_input holds the input pair as ten 10u/2u fingers in the order D A B B A A B B A D (A for xinp,
-B for xinn, D a dummy), the 44 ladder units of 2u/20u in one column with a dummy at each end, and
-the 14 mirror units below them with their own end dummies. Beside the column, the PMOS switches
-and the ladder's gate device share one NWell. The NMOS halves of the seven y switches stand in a
-column of their own below the NWell, inside a tie ring that is joined to the column's ring on
-Metal1. Each true bit (d_0 to d_5, and halfb) drives an NMOS gate and the gate of its m switch, so
-we run it on a Metal3 line from one to the other and put its port at the line's foot. The device
-sizes and counts are variables at the top of layout/ota_input.tcl, so the cell can be redrawn
-when the ladder changes.
-
-| cell | DRC markers | LVS | area | wiring | row on the extracted netlist | figure (20 mismatch samples at tt) |
-|---|---|---|---|---|---|---|
-| npn_array | 0 | 64 devices, 6 ports | 2,629 um2 | 106 fF | npn_dvbe_sigma, at most 2 mV | 1.50 mV |
-| ota_input | 0 | 72 devices (parallel fingers as one), 22 ports | 11,768 um2 | 823 fF | input_offset_sigma, at most 3 mV | 1.22 mV |
-
-These come from `signoff run signoff/npn_array.toml -j 2 --out build/run_npn_array_drawn` and
-`signoff run signoff/ota_input.toml -j 2 --out build/run_ota_input_drawn` on the drawn layout
-(area and wiring are Magic's, the wiring being the capacitance of the extracted nets). Most of
-ota_input's wiring is the ladder's gate line vg (308 fF), which runs past all 44 units.
-
-The kit's two latch-up and wide-metal rules are measured again by our own script, faitrim/rules.py,
-which reads both GDS files with KLayout's Python module (the `rules` bench). A substrate tie counts
-only where its pSD diffusion holds a contact under Metal1, and the distance is Euclidean, so the
-script is stricter than the kit's LU.b check, which takes any pSD diffusion. The farthest N+ area
-lies 11.25 um from a tie (in ota_input, at the centre of the mirror column, whose ring is as wide
-as the 20 um ladder units need) against the 20 um limit, and no wide line is too close to its
-neighbour (`signoff sim signoff/faitrim.toml rules -j 2 --out build/run_rules_drawn`, drawn layout). The
-planted layout fault tests/faults/npn_array_no_tie_lines.patch leaves out the tie lines between
-the npn units. The kit's LU.b check does not flag it, because the units' own rings are pSD
-diffusion without contacts, while the script reads 22.15 um and fails the row. The same slip also
-leaves the dummies' straps open, which LVS and the kit's Metal1 area rule report.
-
-Every bench that reaches npn_array or ota_input simulates it from its extraction. Our
-configuration lists the leaf cells, and the decks include the hierarchy above them (bgcore, ota
-and faitrim_analog, benches/inc/analog.inc), so signoff hands over the extracted netlists of the
-two drawn cells and the schematics of the rest. The npn array is simulated from Magic's
-extraction with self-heating turned off in every unit, as the schematic has it; `make layout`
-writes that netlist (faitrim/selft.py), because ngspice finds no DC solution of the core with the
-kit's self-heating on (doc/failures.md).
+rtl/faitrim_cal.sv is checked by the fsm bench, a self-checking Icarus testbench
+(tests/cases/faitrim_cal_tb.sv) around a behavioural amplifier and latch with an offset, a stage-1
+gain and a latch offset of their own. It runs offsets over the whole DAC range and beyond both
+ends, both sides of every half-LSB boundary, resets and clock pauses in every phase of every bit
+with a modelled watchdog, and analog_ok falling mid-search, and it counts every output that is
+unknown after reset. flow/run.sh takes the same RTL through the stock OpenROAD flow on the kit's
+1.2 V standard cells, at 2.5 MHz with a 5 % derate on cells and nets, and reads the slack at the
+slow and fast corners from the routed design.
 
 ## Use
 
 The project needs ngspice 45 with its d_cosim library, Icarus Verilog, Magic 8.3 for the drawn
-cells, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages in requirements.txt, and the sign-off command `signoff`,
+cells, KLayout's Python module for the rule script, OpenROAD-flow-scripts under `FLOW_HOME` (with
+OpenROAD and Yosys) for the logic, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages
+in requirements.txt, and the sign-off command `signoff`,
 which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
@@ -189,8 +138,10 @@ off. SIGNOFF OPEN means that every failing item stands in signoff/pending with i
 
 `make` prints the trim codes, the trimmed temperature coefficient and VREF, and the READY time of
 the whole circuit with the calibration logic in the loop. `make review` runs the start-up and
-clock cases of the design review at tt (doc/design_review.rst). `.ci/run` installs what the tests
-need and calls `make test`. A whole sign-off run takes about 30 minutes on 8 cores.
+clock cases of the design review at tt (doc/design_review.rst), and `make flow` takes the
+calibration logic through the OpenROAD flow into build/flow. `.ci/run` installs what the tests
+need and calls `make test`. A whole sign-off run takes about 70 minutes on 8 cores, most of it in
+the 60 whole-circuit calibration runs.
 
 ## Files
 
@@ -198,6 +149,7 @@ need and calls `make test`. A whole sign-off run takes about 30 minutes on 8 cor
 |---|---|
 | spice/ | one block a file, hand-written ngspice subcircuits |
 | rtl/ | the calibration FSM (SystemVerilog) |
+| flow/ | the script and settings that take the FSM through the stock OpenROAD flow |
 | benches/ | ngspice testbenches, with the d_cosim wrapper of the FSM in benches/inc/ and the review runs in benches/review/ |
 | faitrim/ | trim search, measurements, plots and the layout rule script (Python) |
 | layout/ | Magic Tcl scripts of the drawn cells, and the script that draws their pictures |
