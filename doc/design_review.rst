@@ -223,19 +223,21 @@ sign-off run; its figures are quoted only where that capacitor cannot move them.
      - decision_error 0.266, 0.234 and 0.297 LSB at tt, slow_cold and fast_hot (schematic, `signoff
        sim signoff/faitrim.toml decision --corner CORNER --schematic`, runs build/runs/dec_*_v6).
        On the drawn core the bench's threshold step had to move to the y-side load, and tt then
-       gives 0.641 LSB over 20 samples (run build/run_ci3), so decision_error is open again.
-       With the longer wait the offset before the search at slow_cold is 0.7 to 2.1 mV and the
-       five samples run end at 0.036 to 0.339 mV (drawn, run build/run_sc5b).
-       In the run CI offset_cal still missed: slow_cold sample 7 ended at 0.616 mV, and tt
-       sample 3 stopped in ngspice as cal rose; tt and fast_hot reached 0.318 and 0.344 mV. With
-       the 8 pF on x that came after it, slow_cold samples 1 to 7 end at 0.009 to 0.274 mV
-       (sample 7 at 0.035 mV) and -9.5 mV injected at 0.077 mV (drawn, run build/run_sc7cx). A
-       whole run of that revision gave at most 0.401, 0.420 and 0.3996 mV at tt, slow_cold and
-       fast_hot (run build/run_ci8pf), and after the bias's start-up change, which draws other
-       samples, 0.522, 0.982 and 0.529 mV (run build/run_ci7af): a few samples take the last bit
-       wrong, with 10 to 13 mV of comparator offset at the StrongARM gates against about 16 mV a
-       trim LSB, and three slow_cold samples take the first bit wrong, so offset_cal stays in
-       signoff/pending (attempts 5 and 6 in doc/failures.md).
+       gave 0.641 LSB over 20 samples (run build/run_ci3), and offset_cal missed with 0.522,
+       0.982 and 0.529 mV at tt, slow_cold and fast_hot (runs build/run_ci7af and
+       build/run_ci3). A copy of the worst decision sample showed 8 mV of the StrongARM's 12.7 mV
+       offset in its 8u/1u input pair, and a copy of a cal run that stayed on code 32 showed the
+       followers still falling at their 25 nA sinks through the whole first bit, because the
+       latch's bias started only with cal. The search now takes four clock cycles a bit (1.25 us
+       of integration), the StrongARM has 16u/1u inputs and 2u/1u cross-coupled pairs, the
+       follower sinks are 2u/16u, and the latch's bias runs whenever the bias block does
+       (attempt 7 in doc/failures.md). Over 20 samples a corner the cal bench then gave at most
+       0.185 mV at tt, 0.330 mV at slow_cold and 0.242 mV at fast_hot, and one slow_cold sample
+       stopped in ngspice at 0.52 us with a timestep too small (drawn core, `signoff sim
+       signoff/faitrim.toml cal --samples 20`, run build/run_cal4q). With a 10 ns step limit
+       that sample runs through, and the 60 runs give 0.185, 0.330 and 0.242 mV, so
+       offset_cal is met (run build/run_cal4r). decision_error gives 0.328 LSB at tt, 2 of 20
+       samples over 0.3 LSB, and stays in signoff/pending (run build/run_dec5).
    * - C2
      - No bench read more than codes 0, 32 and 63 of the trim DAC. The M-2M ladder of 1u/10u
        units was estimated at 0.3 to 0.4 LSB sigma of DNL at mid code.
@@ -346,14 +348,20 @@ C1 and C2 went in; the sign-off run covers those benches at slow_cold again.
        11.25 and 10.94 mV, bias, pwl and latch ran (run build/crossings/passives). After the fix,
        61.7 degrees at 1.71 MHz (run build/run_loopcx8e)
    * - ff transistors, worst-case passives and npn
-     - fail, mended; latch open
+     - fail, mended
      - phase margin 7.7 degrees at 4.8 MHz, after the fix 66.5 degrees at 1.49 MHz (run
        build/run_loopcx8c). Startup 1.2061 V with a peak of 1.2198 V, trim span 10.95 and
-       10.65 mV. The latch bench had not finished after 30 minutes while the whole sign-off run
-       shared the machine, so it has no outcome (run build/crossings/passives). Run again alone
-       it timed out once more (run build/cross_latch_pv), and a direct ngspice run of its deck
-       found its operating point only through the transient fallback and had used 30 minutes of
-       CPU without finishing when it was stopped
+       10.65 mV. The latch bench of the first cut's comparator had not finished after 30 minutes
+       twice (runs build/crossings/passives and build/cross_latch_pv). With the comparator of C1
+       in its final form it runs through: both decisions right on 48 mV at y, watchdog trip
+       after 4.65 us, 1.39 uA while searching (run build/cross_latch_pv3)
+   * - latch, final comparator
+     - pass
+     - the latch bench again at the other crossings, both decisions right on 43 to 47 mV at y:
+       slow_cold trip after 4.58 us (run build/cross_latch_sc), ss transistors with best-case
+       passives 4.13 us (run build/cross_latch_ss), fast_hot at 2.7 V 2.69 us (run
+       build/cross_latch_fh). The last is the shortest, and a bit's latch clocks come 2 us apart,
+       so the watchdog keeps a margin of about a third there
 
 The three failures had one cause, which the whole sign-off run then showed at the specification's
 own corners too (16.1, 14.2 and 23.7 degrees). The first cut's comparator kept a 4 pF copy of x that
@@ -362,4 +370,4 @@ reads y against m and took that capacitor away, so the crossover moved from abou
 to 4.8 MHz, into the pole of the mirror node m. The error amplifier now has 8 pF of its own from x
 to VDDA, and the loop crosses over near 1.5 MHz: 64.9, 70.7 and 61.1 degrees at tt, slow_cold and
 fast_hot (runs build/run_loopcx8a and build/run_loopcx8d). After that change only the loop bench
-was run again at the crossings, and the latch case stays in signoff/pending (row crossings).
+and the latch bench were run again at the crossings.

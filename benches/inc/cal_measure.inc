@@ -5,7 +5,8 @@
 .control
 save v(vref) v(ready) v(vddd) v(xdut.cal) v(xdut.xanalog.cp) v(xdut.xanalog.cn)
 + v(xdut.dac_0) v(xdut.dac_1) v(xdut.dac_2) v(xdut.dac_3) v(xdut.dac_4) v(xdut.dac_5)
-tran 5n 34u 0 20n
+* With a 20 ns step limit one slow_cold power-up stopped with a timestep too small at 0.52 us.
+tran 5n 34u 0 10n
 
 * logic levels
 let half = 0.5*vecmax(v(vddd))

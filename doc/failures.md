@@ -303,8 +303,35 @@ code 5 with 0.31 to 0.34 mV. Attempts at the offset_cal row so far:
    reaches 10 to 13 mV in the worst samples. Meeting 0.4 mV over 60 samples needs that offset well
    under a third of an LSB at the gates: a longer integration in each bit (a fourth clock cycle,
    about 3 us more of settle), or larger followers and StrongARM inputs, are the next things to try.
-
-The row stays in signoff/pending.
+7. The decision bench in a copy with FSM timing of four and five clock cycles a bit (1.25 and
+   1.75 us of integration in place of 0.75 us) gave the same flip points as each other, and the
+   worst of 20 samples at tt fell from 0.641 to 0.422 LSB. In a copy of the worst sample's deck
+   with the latch nodes saved, y reached 43 mV a trim LSB and the gates 34 mV, and the StrongARM
+   needed 12.7 mV at its gates to flip, 8 mV of it from its own input pair (8u/1u, 3.5 mV sigma
+   between the two). The search now takes four cycles a bit, and the StrongARM's inputs are
+   16u/1u and its cross-coupled pairs 2u/1u. Larger inputs (16u/2u, 32u/1u) and larger followers
+   made the decision depend on the bit before it (5.4 LSB after a bit at code 0 in one sample),
+   so they were not kept. The follower sinks went from 1u/8u to 2u/16u, since their mismatch
+   moves a follower's level by about 3 mV. Worst of 20 samples at tt: 0.234 LSB for those rows of
+   the first 12 samples that finished (`signoff sim` of the decision bench in a configuration
+   outside signoff/, run build/x_dec4i, drawn core).
+   The cal bench over 20 samples a corner then left tt sample 4 on code 32 with 0.950 mV (run
+   build/run_cal4p, stopped after 6 samples). In a copy of its deck the followers were still
+   falling at their 25 nA through the whole first bit, 13.6 mV apart the wrong way while y sat
+   118 mV below m: the latch's bias started only when cal rose, the mirrors took about 0.5 us, and
+   the followers charged up unloaded in the meantime. This is the first-bit error that slow_cold
+   had shown, made worse by the larger StrongARM inputs and sinks. The latch's bias now runs
+   whenever the bias block does (0.5 uA more supply current after calibration). Over 20 samples a
+   corner the cal bench then gave at most 0.185 mV at tt, 0.330 mV at slow_cold and 0.242 mV at
+   fast_hot, and slow_cold sample 10 stopped in ngspice with a timestep too small at 0.52 us of
+   the supply ramp (`signoff sim signoff/faitrim.toml cal --samples 20`, run build/run_cal4q,
+   drawn core). Copies of that deck ran past the stall to 2 us with a 10 ns step limit, with
+   XSPICE's trtol at 1 and with gmin at 1e-11 alike, which points at the solver rather than the
+   circuit. The cal deck now limits its step to 10 ns, and all 60 runs end at the same figures as
+   before, sample 10 at 0.002 mV (run build/run_cal4r), so offset_cal is met. The decision bench
+   on the final latch gives at most 0.328 LSB at tt, with 2 of 20 samples over 0.3 LSB (run
+   build/run_dec5, drawn core), and decision_error stays in signoff/pending. The changed latch
+   draws other mismatch samples, so sample numbers do not carry over from the runs before it.
 
 **The decision bench on the drawn input stage.** The decision bench moved the threshold of the
 amplifier's + input device, which has another name once ota_input is extracted, so in the whole
