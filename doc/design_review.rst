@@ -108,8 +108,13 @@ Review runs
 -----------
 
 `make review` runs the cases that no row of the specification covers, at tt on the schematic.
-The outcomes below are from `signoff sim signoff/faitrim.toml review_NAME --corner tt` of this
-revision's circuit, with the sign-off configuration's solver settings (gear, KLU). Each run passes when
+The outcomes below are from `signoff sim signoff/faitrim.toml review_NAME --corner tt`, with the
+sign-off configuration's solver settings (gear, KLU), of the circuit before the search took four
+clock cycles a bit. On the circuit with four cycles a bit the pause runs and clock_stop were run
+again: each pause lands in the phase its deck names, trips the watchdog and ends on code 32 with
+0.114 mV, READY 49.5 to 56.2 us, and clock_stop trips at 18.53 us with the loop closed and VREF
+1.1975 V (runs build/rev_pause_equalise, build/rev_pause_integrate, build/rev_pause_latch,
+build/rev_pause_integrate_last and build/rev_clock_stop). The other runs were not repeated. Each run passes when
 VREF is within 1.14 to 1.26 V after start-up, the offset after calibration is at most 0.4 mV,
 READY never rises on a wrong code and the loop closes when the clock stops.
 

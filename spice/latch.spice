@@ -25,7 +25,7 @@ xfollowdrain followdrain calb_in vdda vdda sg13_hv_pmos w=1u l=0.5u $ cuts the f
 * level of its own and then slews for more than a microsecond at 25 nA.
 xfollowstarty fy calb_in vss vss sg13_hv_nmos w=0.4u l=0.5u $ empties fy while cal_in is low
 xfollowstartm fm calb_in vss vss sg13_hv_nmos w=0.4u l=0.5u $ empties fm while cal_in is low
-xfollowsinky fy ilatch vss vss sg13_hv_nmos w=2u l=16u $ half unit, 25 nA, long for 0.6 mV of follower offset from its current
+xfollowsinky fy ilatch vss vss sg13_hv_nmos w=2u l=16u $ half unit, 25 nA, 32 um2 for 1.2 mV of threshold sigma, which moves fy as much
 xfollowsinkm fm ilatch vss vss sg13_hv_nmos w=2u l=16u $ matched to xfollowsinky
 * A follower only falls at its sink current. Both sinks take another 200 nA while eq is high, so
 * fy and the held gate behind it are back at y's level when a bit starts, however far y went in the

@@ -51,12 +51,12 @@ run vddd_loss at tt).
 ## Results
 
 The figures below are from the whole sign-off run of this circuit: `make test` on a clean clone
-(run "CI" below; its report, table and run logs are copied to build/run_ci3), with npn_array and
+(run "CI" below; its report, table and run logs are copied to build/run_ci5), with npn_array and
 ota_input simulated from their extracted layouts and every other cell from its schematic, at the
 corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, worst-case passives
 and npn) and fast_hot (ff, 3.6 V, 125 C, best-case passives and npn). Rows with samples use 20
 fixed-seed mismatch samples at each corner unless the row says otherwise. The run ended SIGNOFF
-OPEN: every row that failed is in signoff/pending.
+OPEN: every row that failed is in signoff/pending, and the four planted faults were caught.
 
 | row | limit | tt | slow_cold | fast_hot | run | status |
 |---|---|---|---|---|---|---|
@@ -64,34 +64,37 @@ OPEN: every row that failed is in signoff/pending.
 | tc_stretch | at most 8 ppm/C | 0.92 | 1.69 | 1.14 | CI | met |
 | tc_mismatch (10 samples at tt), trim_codes_inside | at most 15 ppm/C, no code at an end | 0.99 to 3.82, 0 | | | CI | met |
 | vref_typical, vref (trimmed, calibrated) | 1.188 to 1.212 V, 1.176 to 1.224 V | 1.2000 | 1.1978 | 1.2004 | CI | met |
-| settle (ramp start to VREF within 0.1 %) | at most 40 us | 25.71 | 26.71 | 26.21 | CI | met |
-| supply_current (after calibration; the row is at tt) | at most 100 uA | 44.4 | 32.7 | 62.4 | CI | met |
+| settle (ramp start to VREF within 0.1 %) | at most 40 us | 28.71 | 29.71 | 29.21 | CI | met |
+| supply_current (after calibration; the row is at tt) | at most 100 uA | 44.9 | 33.1 | 63.2 | CI | met |
 | psrr at 1 kHz | at least 50 dB | 53.2 | 52.0 | 53.4 | CI | met |
 | phase_margin, 5 pF | at least 55 deg | 64.9 | 70.7 | 61.1 | CI | met |
 | noise, 0.1 to 10 Hz (.noise estimate) | at most 10 uVrms | 7.44 | 6.56 | 8.80 | CI | met |
 | npn_vce (trimmed, in operation) | at most 0.6 V | 0.456 | 0.437 | 0.473 | CI | met |
 | pair_offset_sigma (20 samples at tt) | at most 3 mV | 1.39 | | | CI | met |
 | trim_span_low, trim_span_high | at least 10 mV | 11.10, 10.80 | 11.58, 11.28 | 10.93, 10.62 | CI | met |
-| cal_ends (9.5 mV injected at each end) | at most 0.4 mV | 0.050 | 0.165 | 0.093 | CI | met |
-| decision_error (20 samples at tt) | at most 0.3 LSB | 0.641 | | | CI | open |
+| cal_ends (9.5 mV injected at each end) | at most 0.4 mV | 0.050 | 0.166 | 0.093 | CI | met |
+| decision_error (20 samples at tt) | at most 0.3 LSB | 0.328 | | | CI | open |
 | dac_dnl, dac_monotonic (20 samples at tt) | at most 0.5 LSB, none | 0.388, 0 | | | CI | met |
-| offset_cal (worst of 20 samples) | at most 0.4 mV | 0.522 | 0.982 | 0.529 | CI | open |
+| offset_cal (worst of 20 samples) | at most 0.4 mV | 0.185 | 0.330 | 0.242 | CI | met |
 | startup (1 us, 100 us ramps, clock idle) | 1.14 to 1.26 V | 1.1997 | 1.2051 | 1.1936 | CI | met |
 | startup_overshoot (peak of VREF) | at most 1.26 V | 1.2117 | 1.2153 | 1.2066 | CI | met |
-| startup_vce (largest npn Vce during power-up) | at most 1.4 V | 1.285 | 1.284 | 1.140 | CI | met |
+| startup_vce (largest npn Vce during power-up) | at most 1.4 V | 1.285 | 1.284 | 1.141 | CI | met |
 | shifter_gate (gated shifter with analog_ok low) | at most 0.1 V | 1.6 nV | 6 pV | 1.4 uV | CI | met |
 | vddd_loss_loop, vddd_loss_code | loop closed, code 32 | 1, 32 | | | CI | met |
-| vddd_after_vdda (READY while VDDD rises) | at most 0.1 V | 0.85 uV | | | CI | met |
-| clock_pause (8 us pause in the last bit) | at most 0.4 mV | 0.115 | | | CI | met |
+| vddd_after_vdda (READY while VDDD rises) | at most 0.1 V | 0.84 uV | | | CI | met |
+| clock_pause (8 us pause in the last bit) | at most 0.4 mV | 0.114 | | | CI | met |
 | ramp_calibration (100 us ramp to 3.6 V, 5 mV injected) | at most 0.4 mV | 0.042 | | | CI | met |
-| rules: LU.b, wide-metal spacing (drawn GDS) | at most 20 um, none | 11.25 um, 0 | | | CI | met |
+| rules: LU.b, wide-metal spacing (drawn GDS) | at most 20 um, none | 11.24 um, 0 | | | CI | met |
+| pwl1_slope_lowest, pwl2_slope_lowest (code 0) | 10 to 17 uV/K | 13.08, 13.22 | 12.75, 12.82 | 13.39, 13.63 | CI | met |
+| pwl1_slope_highest, pwl2_slope_highest (code 31) | 33 to 48 uV/K | 39.49, 40.05 | 37.48, 38.01 | 40.50, 41.13 | CI | met |
+| logic_bench, logic_reset (Icarus) | no failure, no unknown output | 0, 0 | | | CI | met |
+| route_violations (stock OpenROAD flow) | none | 0 | | | CI | met |
+| setup and hold slack, 5 % derate (slow and fast corners of the flow) | at least 0 ns | setup 118.9 and 119.4, hold 0.384 and 0.132 | | | CI | met |
 
-The offset after calibration and the comparator's decision error miss their limits for one cause:
-in a few samples the comparator's own offset, 10 to 13 mV at the StrongARM gates, is close to the
-16 mV that one trim LSB puts there at the last bit, and at slow_cold three samples take their
-first bit wrong (doc/design_review.rst, C1, and doc/failures.md). The rows of the Python model and
-of the logic's bench and flow are open, because those parts are not built yet; they stand in
-signoff/pending with the rest of what is not met.
+The comparator's decision error misses its limit by a little: 0.328 LSB in 2 of 20 samples at
+tt. The offset after calibration, which that error feeds, holds at every corner. The Python model
+and its agreement row are not built yet and stand in signoff/pending with the decision error
+(doc/design_review.rst, C1, and doc/failures.md).
 
 The trimmed curves and the power-up with calibration are in doc/vref_temperature.png and
 doc/power_up.png, drawn by `make plots` from run CI.
