@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import decks, design, trim
+from . import blocks, decks, design, model, trim
 from .measure import box_tc_ppm, largest
 from .ngspice import Bench, SimulationError
 
@@ -18,8 +18,11 @@ RAMPS = ("1u", "3u", "2u")
 STALL = r"timestep too small|simulation\(s\) aborted|transient op failed|operating point could not"
 
 
-def settled_points(bench, name, points):
+def settled_points(bench, name, points, extra_nodes=None):
     """VREF and the npn nodes, settled after a supply ramp, for each (label, codes, temperature).
+
+    A point may carry a fourth item, control lines that run after its codes are set. Nodes of
+    extra_nodes are averaged over the same window and returned under their keys.
 
     A cold DC operating point of the whole cell fails in gmin and source stepping, while the
     circuit starts cleanly from a ramp, so every point is a short power-up transient. A point
@@ -30,13 +33,14 @@ def settled_points(bench, name, points):
     for device, (collector, emitter) in decks.VCE_PROBES.items():
         nodes[f"{device}c"] = collector
         nodes[f"{device}e"] = emitter
+    nodes |= extra_nodes or {}
     start, stop = SETTLED
-    results, todo, retried = {}, list(points), 0
+    results, todo, retried = {}, [tuple(point) + ((),) * (4 - len(point)) for point in points], 0
     for attempt, ramp in enumerate(RAMPS):
         control = ["save " + " ".join(f"v({node})" for node in nodes.values())]
-        for label, codes, temp in todo:
+        for label, codes, temp, extra in todo:
             control += [f"alterparam ramp_time={ramp}", "reset", f"option temp={temp}",
-                        decks.alter_codes(codes, vddd), f"tran 20n {stop} 0 100n"]
+                        decks.alter_codes(codes, vddd), *extra, f"tran 20n {stop} 0 100n"]
             control += [f"meas tran {label}_{key} avg v({node}) from={start} to={stop}" for key, node in nodes.items()]
             control.append("destroy all")
         # Batch ngspice exits 1 when the deck's last transient stalls, so the control block quits
@@ -45,21 +49,23 @@ def settled_points(bench, name, points):
         body = "\n".join([decks.analog_dc(todo[0][1]), ".control", *control, ".endc"])
         text, values = bench.run(f"{name}_{attempt}", body, minutes=30, tolerate=(STALL, r"measure"))
         failed = []
-        for label, codes, temp in todo:
+        for point in todo:
+            label = point[0]
             window = re.search(rf"(?m)^{label}_vref\s*=\s*\S+\s+from=\s*(\S+)\s+to=\s*(\S+)", text)
             if not window or float(window[2]) < stop * 0.999:
-                failed.append((label, codes, temp))
+                failed.append(point)
                 continue
             result = {"vref": values[f"{label}_vref"]}
             for device in decks.VCE_PROBES:
                 result[f"vce_{device}"] = values[f"{label}_{device}c"] - values[f"{label}_{device}e"]
+            result |= {key: values[f"{label}_{key}"] for key in extra_nodes or {}}
             results[label] = result
         todo = failed
         retried += len(failed) if attempt + 1 < len(RAMPS) else 0
         if not todo:
             break
     if todo:
-        raise SimulationError(f"{name}: the ramp stalled at every try for {', '.join(label for label, _, _ in todo)}")
+        raise SimulationError(f"{name}: the ramp stalled at every try for {', '.join(point[0] for point in todo)}")
     return results, retried
 
 
@@ -76,11 +82,18 @@ def trim_readings(bench):
     return np.array(design.T_TRIM), np.array(readings)
 
 
-def search(bench):
+def search(bench, parameters=None):
+    """Trimmed codes, the spread that the fit predicts for them, and the fit.
+
+    The fit's terms come from the block model, from parameters when the caller has simulated
+    the blocks already.
+    """
+    if parameters is None:
+        parameters = blocks.core_parameters(bench)
     temps, readings = trim_readings(bench)
-    model = trim.fit(temps, readings)
-    codes, spread = trim.choose(model)
-    return codes, spread, model
+    fitted = trim.fit(temps, readings, shapes=model.TrimShapes(parameters))
+    codes, spread = trim.choose(fitted)
+    return codes, spread, fitted
 
 
 def sweep(bench, codes):
@@ -97,7 +110,7 @@ def sweep(bench, codes):
 
 def main():
     bench = Bench()
-    codes, spread, model = search(bench)
+    codes, spread, _ = search(bench)
     temps, vref, vce = sweep(bench, codes)
     worst, vce_max = largest(vce)
     print(f"k0 = {codes[0]}\nk1 = {codes[1]}\nk2 = {codes[2]}")
