@@ -16,7 +16,7 @@ LAYOUTS = build/layout/npn_array.gds build/layout/ota_input.gds
 RTL_SOURCES = rtl/faitrim_cal.sv
 COSIM_SOURCES = $(RTL_SOURCES) benches/inc/faitrim_cal_cosim.sv
 
-.PHONY: all rtl venv gds layout snapshots trim settle flow test signoff review crossings plots clean
+.PHONY: all rtl venv gds layout snapshots trim settle flow dice test signoff review crossings plots clean
 
 # main job: trim search and the whole reference at the typical corner
 all: trim settle
@@ -66,6 +66,15 @@ settle: rtl venv
 # the calibration logic through the stock OpenROAD flow to a routed layout in build/flow
 flow:
 	flow/run.sh
+
+# 1,000 dice of the model, with the block parameters of the model bench and the sigmas that the
+# transistor runs measured, from the last sign-off runs
+MODEL_PARAMETERS ?= build/signoff/faitrim/spec/model/tt/model_parameters.json
+FAITRIM_VALUES ?= build/signoff/faitrim/spec/values.csv
+NPN_VALUES ?= build/signoff/npn_array/spec/values.csv
+dice: venv
+	$(PYTHON) -m faitrim.dice --parameters $(MODEL_PARAMETERS) --values $(FAITRIM_VALUES) \
+	    --npn-values $(NPN_VALUES) --out build/dice
 
 test: rtl venv
 	$(PYTHON) -m pytest -q tests

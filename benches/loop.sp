@@ -37,5 +37,7 @@ echo "pm_deg = $&pm"
 let ugf_mhz = ugf_hz/1e6
 echo "ugf_mhz = $&ugf_mhz"
 echo "loop_dc_gain_db = $&dc_gain_db"
+* the curves for the datasheet: frequency, loop gain in dB and phase in degrees
+wrdata loop_curve.txt gain_db phase_deg
 .endc
 .end

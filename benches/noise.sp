@@ -21,5 +21,9 @@ setplot noise1
 * point 20 of the sweep is 1 Hz
 let density_nv = onoise_spectrum[20]*1e9
 echo "density_1hz_nv = $&density_nv"
+* the density for the datasheet, over a wider band than the 0.1 to 10 Hz figure
+noise v(vref) vdda dec 10 0.1 1meg
+setplot noise3
+wrdata noise_curve.txt onoise_spectrum
 .endc
 .end

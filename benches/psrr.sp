@@ -21,5 +21,7 @@ let psrr_1k = -gain_1k
 let psrr_100k = -gain_100k
 echo "psrr_1k_db = $&psrr_1k"
 echo "psrr_100k_db = $&psrr_100k"
+* the curve for the datasheet: frequency and gain from VDDA to VREF in dB
+wrdata psrr_curve.txt gain
 .endc
 .end

@@ -127,23 +127,25 @@ def choose(model, grid=None, tie=1e-6, start=design.START):
 
     Where a code hardly matters, for instance a PWL cell whose segment stays inside the band that
     the other segments set, many codes give the same spread, and the first of them is an end of
-    the range. Codes within tie of the smallest spread are therefore told apart by the RMS of
-    their curves, and then by their distance from the start codes.
+    the range. Among the codes within tie of the smallest spread we therefore take the one nearest
+    the middle of that plateau, where an error in the fitted shapes moves the curve least, and
+    then the one nearest the start codes.
     """
     grid = np.arange(design.T_RANGE[0], design.T_RANGE[1] + 0.5, 1.0) if grid is None else np.asarray(grid)
     k1 = np.arange(2 ** design.BITS[1])
     k2 = np.arange(2 ** design.BITS[2])
-    spreads, deviations = [], []
+    spreads = []
     for k0 in range(2 ** design.BITS[0]):
         curves = model.predict(grid, k0, k1[:, None], k2[None, :])
         spreads.append(curves.max(axis=-1) - curves.min(axis=-1))
-        deviations.append(curves.std(axis=-1))
-    spreads, deviations = np.array(spreads), np.array(deviations)
+    spreads = np.array(spreads)
 
-    close = spreads <= spreads.min() + tie
-    close &= deviations <= deviations[close].min() + tie
-    codes = np.argwhere(close)
-    distance = np.abs((codes - np.asarray(start)) / (2.0 ** np.asarray(design.BITS))).sum(axis=1)
+    # plateau of the smallest spread, in codes scaled by their ranges
+    scale = 2.0 ** np.asarray(design.BITS)
+    codes = np.argwhere(spreads <= spreads.min() + tie)
+    middle = np.abs((codes - codes.mean(axis=0)) / scale).sum(axis=1)
+    codes = codes[middle <= middle.min() + 1e-9]
+    distance = np.abs((codes - np.asarray(start)) / scale).sum(axis=1)
     chosen = tuple(int(code) for code in codes[np.argmin(distance)])
     return chosen, float(spreads[chosen])
 

@@ -290,6 +290,23 @@ def test_a_code_that_changes_nothing_stays_at_its_start():
     assert spread == pytest.approx(np.ptp(flat.predict(np.arange(-40.0, 126.0, 5.0), *codes)), rel=1e-9)
 
 
+class DeadBelowTen(trim.RampShapes):
+    # cell 2 adds nothing up to code 10
+    def pwl(self, cell, temp, code, k0):
+        if cell == 0:
+            return super().pwl(cell, temp, code, k0)
+        return np.maximum(np.asarray(code) - 10, 0)[..., None] * trim.ramp(temp, design.T_KNEE[1])
+
+
+def test_a_plateau_that_reaches_a_range_end_gives_its_middle():
+    grid = np.arange(-40.0, 126.0, 5.0)
+    fitted = trim.Fit(1.2, -1.0e-5, -1.4e-4, 2.0e-4, (0.9e-6, -1.0e-7), design.START, DeadBelowTen(design.START))
+    codes, spread = trim.choose(fitted, grid=grid)
+    assert codes[2] == 5
+    assert spread == pytest.approx(np.ptp(fitted.predict(grid, codes[0], codes[1], 0)), abs=1e-12)
+    assert spread < np.ptp(fitted.predict(grid, codes[0], codes[1], 11))
+
+
 # block readings
 
 def test_instance_lines_read_the_core_netlist():

@@ -11,7 +11,9 @@ module faitrim_cal_tb;
     localparam real DECISION_DELAY = 50.0;
     localparam real TRIP_CLEAR = 20.0;
     localparam real SAMPLE = 25.0;
-    localparam real NOMINAL_GAIN = 16.0;
+    // Stage-1 gain at the StrongARM gates in mV a trim LSB: a copy of the decision bench's worst
+    // sample at tt (schematic, four clock cycles a bit) gave about 34 mV at the last bit.
+    localparam real NOMINAL_GAIN = 34.0;
     localparam real TIME_LIMIT = 100.0e6;
     localparam integer SYNC_CYCLES = 2;
     localparam integer WAIT_CYCLES = 15;

@@ -142,7 +142,9 @@ off. SIGNOFF OPEN means that every failing item stands in signoff/pending with i
 `make` prints the trim codes, the trimmed temperature coefficient and VREF, and the READY time of
 the whole circuit with the calibration logic in the loop. `make review` runs the start-up and
 clock cases of the design review at tt (doc/design_review.rst), and `make flow` takes the
-calibration logic through the OpenROAD flow into build/flow. `.ci/run` installs what the tests
+calibration logic through the OpenROAD flow into build/flow. After a sign-off run, `make dice`
+runs 1,000 dice of the Python model with the mismatch that the transistor runs measured
+(build/dice), and `make plots` draws the datasheet's plots from the runs and the dice. `.ci/run` installs what the tests
 need and calls `make test`. A whole sign-off run takes about 70 minutes on 8 cores, most of it in
 the 60 whole-circuit calibration runs.
 
@@ -154,8 +156,8 @@ the 60 whole-circuit calibration runs.
 | rtl/ | the calibration FSM (SystemVerilog) |
 | flow/ | the script and settings that take the FSM through the stock OpenROAD flow |
 | benches/ | ngspice testbenches, with the d_cosim wrapper of the FSM in benches/inc/ and the review runs in benches/review/ |
-| faitrim/ | trim search, measurements, plots and the layout rule script (Python) |
+| faitrim/ | trim search, the model of VREF, offset and noise with its block benches and dice, measurements, plots and the layout rule script (Python) |
 | layout/ | Magic Tcl scripts of the drawn cells, and the script that draws their pictures |
 | tests/ | pytest, with tests/cases/ for our own inputs and tests/faults/ for the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures and plots |
+| doc/ | datasheet, design review, design failures and plots |

@@ -43,6 +43,19 @@ its range, for 2.90 ppm/C (schematic, same command, run build/run_tc_tt1). The s
 chooses K0 = 128, K1 = 17 and K2 = 13 and gives 0.92 ppm/C at 1.1998 V (run build/run_tc_tt2);
 slow_cold gives 1.69 ppm/C and fast_hot 1.15 ppm/C (run build/run_tc_corners).
 
+**The model's trim shapes left K2 at code 0.** Once the trim search took its terms from the
+block model (soft knees, slopes from the PWL cells' own simulations), the tc bench at tt over 10
+mismatch samples chose K2 = 0 in sample 2 (trim_codes_inside missed), with 2.07 ppm/C (drawn,
+`signoff sim signoff/faitrim.toml tc --corner tt --samples 10`, run build/x_tc10_rms, stopped
+after 7 samples). In that sample the third segment stays inside the band that the other two
+set for any K2 from 0 to 5, so all six codes predict the same spread, and the tie-break by the
+curve's RMS took 0. The search now takes the middle of such a plateau (K2 = 3 there). Over the
+same 10 samples the tc is then 1.21 to 2.30 ppm/C with no code at an end of its range (run
+build/run_tc_model10, drawn), where the sharp-knee terms had given 0.99 to 3.82 ppm/C (whole
+sign-off run copied to build/run_ci5). The predicted
+spread is 0.22 to 0.33 mV where the sweeps give 0.24 to 0.46 mV, and 0.166 against 0.127 mV at
+tt without mismatch.
+
 ## Error amplifier and comparator
 
 **Comparator kickback.** When lclk rose, the StrongARM kicked y (0.1 pF) by about -87 mV while the
