@@ -209,6 +209,9 @@ sign-off run; its figures are quoted only where that capacitor cannot move them.
        its range, and the tc is 1.04 to 2.11 ppm/C (drawn, `signoff sim signoff/faitrim.toml tc
        --corner tt --samples 10`, run build/run_tc_mm10b, whose sample 4 stopped in ngspice at
        every ramp; that sample gave 1.14 ppm/C in the run CI, whose tc bench has a third ramp).
+       With the trim search taking its terms from the block model, the same 10 samples give
+       1.21 to 2.30 ppm/C with K0 from 116 to 183 and no code at an end of its range (drawn,
+       same command, run build/run_tc_model10).
    * - C1
      - At the last bit the follower difference at the latch clock was only 13 to 17 mV, about 30
        to 40 mV a trim LSB, against an estimated 10 to 20 mV sigma of comparator offset. Decisions

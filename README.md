@@ -50,54 +50,59 @@ run vddd_loss at tt).
 
 ## Results
 
-The figures below are from the whole sign-off run of this circuit: `make test` on a clean clone
-(run "CI" below; its report, table and run logs are copied to build/run_ci5), with npn_array and
-ota_input simulated from their extracted layouts and every other cell from its schematic, at the
-corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, worst-case passives
-and npn) and fast_hot (ff, 3.6 V, 125 C, best-case passives and npn). Rows with samples use 20
-fixed-seed mismatch samples at each corner unless the row says otherwise. The run ended SIGNOFF
-OPEN: every row that failed is in signoff/pending, and the four planted faults were caught.
+doc/datasheet.md gives the pins, the power-up and calibration sequence, the trim, the model and
+its dice, and the plots. The table below is the datasheet's. Its figures come from the whole
+sign-off run of this circuit, `.ci/run` on a clean clone (run CI6; its report, table, values and
+run folders are kept in build/run_ci6), at the corners of the specification: tt (3.3 V, 27 C),
+slow_cold (ss, 2.7 V, -40 C, worst-case passives and npn) and fast_hot (ff, 3.6 V, 125 C,
+best-case passives and npn). "Drawn" means npn_array and ota_input simulated from their
+extracted layouts and every other cell from its schematic. The run ended SIGNOFF OPEN: the one
+row that failed is in signoff/pending, and the four planted faults were caught.
 
-| row | limit | tt | slow_cold | fast_hot | run | status |
+| parameter | conditions | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|---|
-| tc (box method, -40 to 125 C, after trim) | at most 15 ppm/C | 0.92 | 1.69 | 1.14 | CI | met |
-| tc_stretch | at most 8 ppm/C | 0.92 | 1.69 | 1.14 | CI | met |
-| tc_mismatch (10 samples at tt), trim_codes_inside | at most 15 ppm/C, no code at an end | 0.99 to 3.82, 0 | | | CI | met |
-| vref_typical, vref (trimmed, calibrated) | 1.188 to 1.212 V, 1.176 to 1.224 V | 1.2000 | 1.1978 | 1.2004 | CI | met |
-| settle (ramp start to VREF within 0.1 %) | at most 40 us | 28.71 | 29.71 | 29.21 | CI | met |
-| supply_current (after calibration; the row is at tt) | at most 100 uA | 44.9 | 33.1 | 63.2 | CI | met |
-| psrr at 1 kHz | at least 50 dB | 53.2 | 52.0 | 53.4 | CI | met |
-| phase_margin, 5 pF | at least 55 deg | 64.9 | 70.7 | 61.1 | CI | met |
-| noise, 0.1 to 10 Hz (.noise estimate) | at most 10 uVrms | 7.44 | 6.56 | 8.80 | CI | met |
-| npn_vce (trimmed, in operation) | at most 0.6 V | 0.456 | 0.437 | 0.473 | CI | met |
-| pair_offset_sigma (20 samples at tt) | at most 3 mV | 1.39 | | | CI | met |
-| trim_span_low, trim_span_high | at least 10 mV | 11.10, 10.80 | 11.58, 11.28 | 10.93, 10.62 | CI | met |
-| cal_ends (9.5 mV injected at each end) | at most 0.4 mV | 0.050 | 0.166 | 0.093 | CI | met |
-| decision_error (20 samples at tt) | at most 0.3 LSB | 0.328 | | | CI | open |
-| dac_dnl, dac_monotonic (20 samples at tt) | at most 0.5 LSB, none | 0.388, 0 | | | CI | met |
-| offset_cal (worst of 20 samples) | at most 0.4 mV | 0.185 | 0.330 | 0.242 | CI | met |
-| startup (1 us, 100 us ramps, clock idle) | 1.14 to 1.26 V | 1.1997 | 1.2051 | 1.1936 | CI | met |
-| startup_overshoot (peak of VREF) | at most 1.26 V | 1.2117 | 1.2153 | 1.2066 | CI | met |
-| startup_vce (largest npn Vce during power-up) | at most 1.4 V | 1.285 | 1.284 | 1.141 | CI | met |
-| shifter_gate (gated shifter with analog_ok low) | at most 0.1 V | 1.6 nV | 6 pV | 1.4 uV | CI | met |
-| vddd_loss_loop, vddd_loss_code | loop closed, code 32 | 1, 32 | | | CI | met |
-| vddd_after_vdda (READY while VDDD rises) | at most 0.1 V | 0.84 uV | | | CI | met |
-| clock_pause (8 us pause in the last bit) | at most 0.4 mV | 0.114 | | | CI | met |
-| ramp_calibration (100 us ramp to 3.6 V, 5 mV injected) | at most 0.4 mV | 0.042 | | | CI | met |
-| rules: LU.b, wide-metal spacing (drawn GDS) | at most 20 um, none | 11.24 um, 0 | | | CI | met |
-| pwl1_slope_lowest, pwl2_slope_lowest (code 0) | 10 to 17 uV/K | 13.08, 13.22 | 12.75, 12.82 | 13.39, 13.63 | CI | met |
-| pwl1_slope_highest, pwl2_slope_highest (code 31) | 33 to 48 uV/K | 39.49, 40.05 | 37.48, 38.01 | 40.50, 41.13 | CI | met |
-| logic_bench, logic_reset (Icarus) | no failure, no unknown output | 0, 0 | | | CI | met |
-| route_violations (stock OpenROAD flow) | none | 0 | | | CI | met |
-| setup and hold slack, 5 % derate (slow and fast corners of the flow) | at least 0 ns | setup 118.9 and 119.4, hold 0.384 and 0.132 | | | CI | met |
+| VREF, trimmed and calibrated | tt | 1.188 to 1.212 V | 1.1995 V | | | drawn |
+| VREF, trimmed and calibrated | each corner | 1.176 to 1.224 V | 1.1995 V | 1.1982 V | 1.2001 V | drawn |
+| temperature coefficient after trim | box method, -40 to 125 C | at most 15 ppm/C (stretch 8) | 0.64 | 1.20 | 0.84 | drawn |
+| temperature coefficient after trim | 10 mismatch samples | at most 15 ppm/C | 1.21 to 2.30 | | | drawn |
+| trim codes at an end of their range | 10 mismatch samples | none | 0 | | | drawn |
+| npn collector-emitter voltage | trimmed, -40 to 125 C | at most 0.6 V | 0.456 V | 0.437 V | 0.473 V | drawn |
+| supply current after calibration | VDDA | at most 100 uA at tt | 44.9 uA | 33.1 uA | 63.2 uA | drawn |
+| time to READY and VREF within 0.1 % | from a 1 us VDDA ramp | at most 40 us | 28.71 us | 29.71 us | 29.21 us | drawn |
+| PSRR | 1 kHz, 5 pF | at least 50 dB | 53.2 dB | 52.0 dB | 53.4 dB | drawn |
+| phase margin of the loop | 5 pF | at least 55 deg | 64.9 deg | 70.7 deg | 61.1 deg | drawn |
+| output noise, 0.1 to 10 Hz | .noise estimate | at most 10 uVrms | 7.44 | 6.56 | 8.80 | drawn |
+| VREF after power-up, clock idle | 1 us and 100 us ramps from 0 V | 1.14 to 1.26 V | 1.1997 V | 1.2051 V | 1.1936 V | drawn |
+| highest VREF during power-up | 1 us and 100 us ramps | at most 1.26 V | 1.2117 V | 1.2153 V | 1.2066 V | drawn |
+| highest npn Vce during power-up | 1 us and 100 us ramps | at most 1.4 V | 1.285 V | 1.284 V | 1.141 V | drawn |
+| amplifier offset before calibration | DAC at mid code, sigma of 20 samples | at most 3 mV | 1.39 mV | | | drawn |
+| offset correction, mid code to code 0 | input-referred | at least 10 mV | 11.10 mV | 11.58 mV | 10.93 mV | drawn |
+| offset correction, mid code to code 63 | input-referred | at least 10 mV | 10.80 mV | 11.28 mV | 10.62 mV | drawn |
+| offset after calibration | worst of 20 samples a corner | at most 0.4 mV | 0.185 mV | 0.330 mV | 0.242 mV | drawn |
+| offset after calibration | 9.5 mV injected near each end of the DAC | at most 0.4 mV | 0.050 mV | 0.165 mV | 0.093 mV | drawn |
+| offset after calibration | clock stopped for 8 us in the last bit | at most 0.4 mV | 0.114 mV | | | drawn |
+| offset after calibration | VDDA ramping to 3.6 V in 100 us, 5 mV injected | at most 0.4 mV | 0.042 mV | | | drawn |
+| comparator decision error | 20 samples, code 32 after a bit at code 0 or 63 | at most 0.3 LSB | **0.328 LSB, unmet** (19 samples) | | | drawn |
+| trim DAC DNL | 20 samples | at most 0.5 LSB | 0.388 LSB | | | drawn |
+| trim DAC non-monotonic steps | 20 samples | none | 0 | | | drawn |
+| PWL cell 1 slope at VREF above its knee | K1 = 0 / K1 = 31 | 10 to 17 / 33 to 48 uV/K | 13.08 / 39.49 | 12.75 / 37.48 | 13.39 / 40.50 | drawn |
+| PWL cell 2 slope at VREF above its knee | K2 = 0 / K2 = 31 | 10 to 17 / 33 to 48 uV/K | 13.22 / 40.05 | 12.82 / 38.01 | 13.63 / 41.13 | drawn |
+| READY while VDDD rises after VDDA | RST_N tied to VDDD | at most 0.1 V | 0.84 uV | | | drawn |
+| loop after VDDD is lost mid-search | 2 us after analog_ok falls | closed, DAC at code 32 | closed, 32 | | | drawn |
+| gated up-shifter output | analog_ok low, input high | at most 0.1 V | 1.6 nV | 6 pV | 1.4 uV | schematic |
+| model against transistors | VREF from -40 to 125 C at the trimmed codes | at most 0.5 mV | 0.090 mV | | | model |
+| calibration logic testbench | Icarus, 324 calibrations | no failure | 0 | | | RTL |
+| unknown outputs after reset | Icarus | none | 0 | | | RTL |
+| routing violations | stock OpenROAD flow | none | 0 | | | routed |
+| setup slack, 5 % derate | 400 ns clock | at least 0 ns | | 118.9 ns | 119.4 ns | routed |
+| hold slack, 5 % derate | | at least 0 ns | | 0.384 ns | 0.132 ns | routed |
+| farthest N+ area from a substrate tie (LU.b) | drawn core | at most 20 um | 11.24 um | | | drawn |
+| wide-line spacing violations | drawn core | none | 0 | | | drawn |
 
-The comparator's decision error misses its limit by a little: 0.328 LSB in 2 of 20 samples at
-tt. The offset after calibration, which that error feeds, holds at every corner. The Python model
-and its agreement row are not built yet and stand in signoff/pending with the decision error
-(doc/design_review.rst, C1, and doc/failures.md).
-
-The trimmed curves and the power-up with calibration are in doc/vref_temperature.png and
-doc/power_up.png, drawn by `make plots` from run CI.
+The comparator's decision error misses its limit: 0.328 LSB in 2 of the 19 samples at tt that
+ran through, while sample 11 of that bench stops in ngspice, so the row has no figure there. The offset after
+calibration, which that error feeds, holds at every corner (doc/design_review.rst, C1, and
+doc/failures.md).
 
 ### Calibration comparator and trim DAC
 

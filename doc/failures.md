@@ -204,6 +204,13 @@ low and the DAC sits at mid code, whatever the latches hold.
 
 ## Simulation time and convergence
 
+**The decision bench stops at tt sample 11.** In the whole sign-off runs of the four-cycle
+comparator (build/run_ci5 and build/run_ci6), one transient of the decision bench's threshold
+search at tt sample 11 fails its initial operating point (timestep too small at node iota, after
+gmin and source stepping), so the sign-off has no decision_error figure for that sample and the
+row stays unmeasured at tt. The other 19 samples give at most 0.328 LSB. Not mended: the row is
+in signoff/pending with the comparator's miss.
+
 **A stalled last point stopped the tc bench.** The tc bench's trim deck gained a last point (the
 untrimmed VREF at 27 C). At tt without mismatch that point's ramp stalled at 1.8 us in node c2,
 and batch ngspice then exits 1 with "no simulations run", so the bench failed where it should have
