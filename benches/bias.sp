@@ -2,7 +2,7 @@ bias: output currents, analog_ok thresholds and start-up from 0 V
 * Each output drives its consumer's input devices.
 * The temperature sweep of iflat is a .dc temp sweep inside this deck.
 
-xbias vdda 0 vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias_ok bias
+xbias vdda 0 vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias_ok vg pc bias
 cbias_ok bias_ok 0 20f
 vsupply supply 0 dc {vdd} pwl(0 0 1u {vdd})
 rsupply supply vdda 10
@@ -36,13 +36,15 @@ xflat_diode iflat_load iflat_load 0 0 sg13_hv_nmos w=20u l=8u ng=10
 * ipwl1 and ipwl2: the curvature cells at mid code, node A and the taps at their 27 C values
 vpwl1 ipwl1 ipwl1_load 0
 vpwl2 ipwl2 ipwl2_load 0
-xpwl1 vdda 0 node_a tap1 ipwl1_load lo lo lo lo hi hi hi hi hi lo pwl
-xpwl2 vdda 0 node_a tap2 ipwl2_load lo lo lo lo hi hi hi hi hi lo pwl
+xpwl1 vdda 0 vg pc node_a tap1 ipwl1_load lo lo lo lo gh gh gh gh gh lo pwl
+xpwl2 vdda 0 vg pc node_a tap2 ipwl2_load lo lo lo lo gh gh gh gh gh lo pwl
 vnode_a node_a 0 0.30
 vtap1 tap1 0 0.28
 vtap2 tap2 0 0.33
 vlo lo 0 0
 vhi hi 0 {vdd}
+* the K codes' gates swing to the rail vg, as their shifters have it in the analog top cell
+rgatehigh vg gh 1k
 
 * ilatch: the comparator's switch and reference diode while cal is high
 vlatch ilatch ilatch_load 0
@@ -68,11 +70,27 @@ echo "ipwl2_ua = $&ipwl2_ua"
 echo "ilatch_ua = $&ilatch_ua"
 echo "bias_own_ua = $&bias_own_ua"
 echo "analog_ok_v = $&analog_ok_v"
+let vg_v = v(vg)
+echo "vg_v = $&vg_v"
+
+* the gate rail and the PTAT current from 2.7 to 3.6 V, at this corner's temperature
+dc vsupply 2.7 3.61 0.9
+let rail = v(vg)
+let ptat = i(vota)
+let vg_line_mv = (rail[1] - rail[0])*1e3
+let iota_line_pct = (ptat[1] - ptat[0])/ptat[0]*100
+echo "vg_line_mv = $&vg_line_mv"
+echo "iota_line_pct = $&iota_line_pct"
 
 * iflat and icore over temperature
 dc temp -40 125 5
 let flat = i(vflat)
 let core = i(vcore)
+let rail = v(vg)
+let vg_min_v = vecmin(rail)
+let vg_max_v = vecmax(rail)
+echo "vg_min_v = $&vg_min_v"
+echo "vg_max_v = $&vg_max_v"
 let iflat_spread_pct = (vecmax(flat) - vecmin(flat))/mean(flat)*100
 let icore_ratio = core[length(core)-1]/core[0]
 echo "iflat_spread_pct = $&iflat_spread_pct"
@@ -93,7 +111,8 @@ meas dc aok_vddd_v when v(analog_ok)=v(half) rise=1
 tran 10n 20u uic
 meas tran startup_icore find i(vcore) at=20u
 let ninety = 0.9*startup_icore
-meas tran startup_time when i(vcore)=$&ninety rise=1
+* the last rise, since a uic start puts a current spike on icore in its first nanoseconds
+meas tran startup_time when i(vcore)=$&ninety rise=last
 meas tran startup_aok find v(analog_ok) at=20u
 let startup_icore_ua = startup_icore*1e6
 let startup_t_us = startup_time*1e6

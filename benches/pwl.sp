@@ -9,10 +9,10 @@ pwl: slope added at VREF by each PWL cell, at the lowest and highest K code, wit
 * neighbour's solution. With collector clamps that the core once had, operating points found from
 * scratch at -40 C, or with a cell's pin at VDDA, failed in ngspice at slow_cold and fast_hot.
 
-xbias vdda 0 vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias_ok bias
-xcore vdda 0 vref vb a vt1 vt2 cp cn icore lo lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi lo bgcore
-xpwl1 vdda 0 a vt1pin ipwl1 ks ks ks ks ks ksb ksb ksb ksb ksb pwl
-xpwl2 vdda 0 a vt2pin ipwl2 ks ks ks ks ks ksb ksb ksb ksb ksb pwl
+xbias vdda 0 vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias_ok vg pc bias
+xcore vdda 0 vg vref vb a vt1 vt2 cp cn icore lo lo lo lo lo lo lo lo gh gh gh gh gh gh gh gh lo bgcore
+xpwl1 vdda 0 vg pc a vt1pin ipwl1 ks ks ks ks ks ksb ksb ksb ksb ksb pwl
+xpwl2 vdda 0 vg pc a vt2pin ipwl2 ks ks ks ks ks ksb ksb ksb ksb ksb pwl
 xota vdda 0 cp cn vref y x m iota iflat lo hi lo lo lo lo lo hi lo hi hi hi hi hi lo hi ota
 xwa a 0 cparasitic c=30f
 cload vref 0 5p
@@ -27,13 +27,13 @@ vsupply vdda 0 dc {vdd}
 vdigital vddd 0 dc {vddd}
 
 * static pins through 1 kOhm: K0 at 128, DAC at mid code with half low, loop closed
+* The K codes' gates swing to the rail vg, as their shifters have it in the analog top cell.
 vhigh high 0 dc {vdd}
 rhigh high hi 1k
 rlow lo 0 1k
+rgatehigh vg gh 1k
 vbit bit 0 dc 0
-vbitb bitb 0 dc {vdd}
-rbit bit ks 1k
-rbitb bitb ksb 1k
+xupk vg vddd 0 bit ks ksb lsup
 
 .nodeset v(vref)=1.2
 
@@ -76,8 +76,8 @@ foreach setting min max
     end
     let k = k + 1
   end
-  let supply = v(vdda)[0]
-  set supply = $&supply
+  let logic = v(vddd)[0]
+  set logic = $&logic
   let vref_27c = both[13] + 0.4*(both[14] - both[13])
   set vref_27c = $&vref_27c
   * knees, where node A crosses each threshold with both cells on
@@ -140,8 +140,7 @@ foreach setting min max
   echo "below2_{$setting}_uv = $below2"
 
   * all K bits high for the second pass
-  alter vbit dc = $supply
-  alter vbitb dc = 0
+  alter vbit dc = $logic
   let first = 0
 end
 .endc

@@ -43,9 +43,35 @@ def supply():
         raise SimulationError("SIGNOFF_VDD is not set to a number") from None
 
 
-def switch_lines(source, inverse, high):
-    level = supply()
-    return [f"alter {source} dc = {level if high else 0}", f"alter {inverse} dc = {0 if high else level}"]
+# the bias block's consumers, each as the mirror or resistor that takes its output
+BIAS_LOADS = {
+    "icore": "xloadcore icore icore 0 0 sg13_hv_nmos w=4u l=4u",
+    "iota": "xloadota iota iota 0 0 sg13_hv_nmos w=4u l=4u",
+    "iflat": "xloadflat iflat iflat 0 0 sg13_hv_nmos w=20u l=8u ng=10",
+    "ipwl1": "xloadpwl1 ipwl1 ipwl1 0 0 sg13_hv_nmos w=4u l=4u",
+    "ipwl2": "xloadpwl2 ipwl2 ipwl2 0 0 sg13_hv_nmos w=4u l=4u",
+    "ilatch": "rloadlatch ilatch 0 1meg",
+}
+
+
+def bias_lines(used=()):
+    """The supplies and the bias block, which also makes the trim switches' gate rail vg and the
+    cascode line pc. Outputs that the deck does not use go into loads like their consumers'."""
+    return ["vdda vdda 0 dc {vdd}", "vddd vddd 0 dc {vddd}",
+            "xbias vdda 0 vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias_ok vg pc bias",
+            *(line for output, line in BIAS_LOADS.items() if output not in used)]
+
+
+def shifter_lines(pin, inverse, high=False):
+    """A code pin's up-shifter on the gate rail, as in the analog top cell, from a VDDD-level source."""
+    level = "{vddd}" if high else "0"
+    return [f"vin_{pin} in_{pin} 0 dc {level}", f"xup_{pin} vg vddd 0 in_{pin} {pin} {inverse} lsup"]
+
+
+def switch_lines(pin, high):
+    """Control lines that set a code pin's shifter input low or high."""
+    level = float(os.environ["SIGNOFF_VDDD"]) if high else 0.0
+    return [f"alter vin_{pin} dc = {level}"]
 
 
 def instance_lines(path=ROOT / "spice" / "bgcore.spice", cell="bgcore"):
@@ -79,6 +105,14 @@ def placed(tokens, nodes, tag="block"):
     split = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
     name, ports, rest = tokens[0], tokens[1:split - 1], tokens[split - 1:]
     return " ".join([f"{name}_{tag}", *(nodes.get(port, port) for port in ports), *rest])
+
+
+def k0_switch_lines(tokens, bit, nodes, tag="block", high=False):
+    """One K0 segment as the core has it, with its gate resistor where it has one, and its shifter."""
+    lines = [placed(tokens[f"xk0_{bit}"], nodes, tag)]
+    if f"xrg{bit}" in tokens:
+        lines.append(placed(tokens[f"xrg{bit}"], nodes, tag))
+    return lines + shifter_lines(f"k0_{bit}", f"k0b_{bit}", high)
 
 
 def require(values, names, block):
@@ -150,9 +184,9 @@ def resistor_deck(levels, temps=TEMPS):
     lines = ["* R3, the K0 string, R5, the divider and a collector load, each from the core's netlist"]
     lines.append(placed(tokens["xr3"], {"e2": "r3_top", "e": "r3_bottom", "vss": "0"}))
     lines += ["vr3top r3_top 0 dc 0.4", "vr3bottom r3_bottom 0 dc 0.35"]
+    lines += bias_lines()
     for bit in range(design.BITS[0]):
-        lines.append(placed(tokens[f"xk0_{bit}"], {"e": "k0_top", "a": "k0_bottom", "vss": "0"}))
-        lines += [f"vk0_{bit} k0_{bit} 0 dc 0", f"vk0b_{bit} k0b_{bit} 0 dc {{vdd}}"]
+        lines += k0_switch_lines(tokens, bit, {"e": "k0_top", "a": "k0_bottom", "vss": "0"})
     lines += ["vk0top k0_top 0 dc 0.35", "vk0bottom k0_bottom 0 dc 0.29"]
     lines.append(placed(tokens["xr5"], {"a": "r5_top", "vss": "0"}))
     lines.append("vr5top r5_top 0 dc 0.29")
@@ -160,7 +194,7 @@ def resistor_deck(levels, temps=TEMPS):
         lines.append(placed(tokens[name], {"vss": "0"}))
     lines.append("vdividertop vref 0 dc 1.2")
     lines.append(placed(tokens["xrlp"], {"cp": "load_bottom", "vss": "0"}))
-    lines += ["vdda vdda 0 dc {vdd}", "vloadbottom load_bottom 0 dc {vdd - 0.6}", ".control", "set numdgt=12"]
+    lines += ["vloadbottom load_bottom 0 dc {vdd - 0.6}", ".control", "set numdgt=12"]
     for index, (temp, level) in enumerate(zip(temps, levels)):
         e2, e, a = level["e2"], level["e"], level["a"]
         drop = level["load_drop"]
@@ -180,9 +214,9 @@ def resistor_deck(levels, temps=TEMPS):
         for name, expression in readings.items():
             lines += reading(f"res_{name}_{index}", expression)
         for bit in range(design.BITS[0]):
-            lines += switch_lines(f"vk0_{bit}", f"vk0b_{bit}", True)
+            lines += switch_lines(f"k0_{bit}", True)
             lines += ["op", *reading(f"res_r4_bit{bit}_{index}", f"({e:.6f} - {a:.6f}) / -i(vk0top)")]
-            lines += switch_lines(f"vk0_{bit}", f"vk0b_{bit}", False)
+            lines += switch_lines(f"k0_{bit}", False)
     lines.append(".endc")
     return "\n".join(lines)
 
@@ -213,17 +247,7 @@ def collector_deck(levels, temps=TEMPS):
     levels, each collector drawing the model's collector current. It gives the npn pair its
     collector levels and the current that the chain leaks into VB."""
     tokens = instance_lines()
-    lines = [
-        "vdda vdda 0 dc {vdd}",
-        "vddd vddd 0 dc {vddd}",
-        "xbias vdda 0 vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias_ok bias",
-        "* the amplifier's and the PWL cells' mirrors as the bias block's loads",
-        "xloadota iota iota 0 0 sg13_hv_nmos w=4u l=4u",
-        "xloadflat iflat iflat 0 0 sg13_hv_nmos w=20u l=8u ng=10",
-        "xloadpwl1 ipwl1 ipwl1 0 0 sg13_hv_nmos w=4u l=4u",
-        "xloadpwl2 ipwl2 ipwl2 0 0 sg13_hv_nmos w=4u l=4u",
-        "rloadlatch ilatch 0 1meg",
-    ]
+    lines = bias_lines(used=("icore",))
     lines += [placed(tokens[name], {"vss": "0", "hold": "0"}) for name in COLLECTOR_PARTS]
     lines += ["vvb vb 0 dc 1.03", "ve e 0 dc 0.35", "ic1 c1 0 dc 5u", "ic2 c2 0 dc 5u", ".control", "set numdgt=12"]
     for index, (temp, level) in enumerate(zip(temps, levels)):
@@ -278,17 +302,10 @@ def core_levels(parameters, temps=TEMPS):
 
 def pwl_deck(levels, temps=TEMPS):
     """Both cells, biased by the bias block, node A held, threshold swept below and above it."""
-    lines = [
-        "vdda vdda 0 dc {vdd}",
-        "vddd vddd 0 dc {vddd}",
-        "xbias vdda 0 vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias_ok bias",
-        "* the core's and the amplifier's mirrors as the bias block's loads",
-        "xloadcore icore icore 0 0 sg13_hv_nmos w=4u l=4u",
-        "xloadota iota iota 0 0 sg13_hv_nmos w=4u l=4u",
-        "xloadflat iflat iflat 0 0 sg13_hv_nmos w=20u l=8u ng=10",
-        "rloadlatch ilatch 0 1meg",
-        "xpwl1 vdda 0 a1 vt1 ipwl1 k_0 k_1 k_2 k_3 k_4 kb_0 kb_1 kb_2 kb_3 kb_4 pwl",
-        "xpwl2 vdda 0 a2 vt2 ipwl2 k_0 k_1 k_2 k_3 k_4 kb_0 kb_1 kb_2 kb_3 kb_4 pwl",
+    lines = bias_lines(used=("ipwl1", "ipwl2"))
+    lines += [
+        "xpwl1 vdda 0 vg pc a1 vt1 ipwl1 k_0 k_1 k_2 k_3 k_4 kb_0 kb_1 kb_2 kb_3 kb_4 pwl",
+        "xpwl2 vdda 0 vg pc a2 vt2 ipwl2 k_0 k_1 k_2 k_3 k_4 kb_0 kb_1 kb_2 kb_3 kb_4 pwl",
         "va1 a1 0 dc 0.29",
         "va2 a2 0 dc 0.29",
         "vexcess excess 0 dc 0",
@@ -297,14 +314,14 @@ def pwl_deck(levels, temps=TEMPS):
     ]
     bits = design.BITS[1]
     for bit in range(bits):
-        lines += [f"vk_{bit} k_{bit} 0 dc 0", f"vkb_{bit} kb_{bit} 0 dc {{vdd}}"]
+        lines += shifter_lines(f"k_{bit}", f"kb_{bit}")
     lines.append(".control")
     low, high, step = PWL_SWEEP
     for index, (temp, level) in enumerate(zip(temps, levels)):
         lines += [temperature_lines(temp), f"alter va1 dc = {level['a']:.6f}", f"alter va2 dc = {level['a']:.6f}"]
         for code in range(2 ** bits):
             for bit in range(bits):
-                lines += switch_lines(f"vk_{bit}", f"vkb_{bit}", (code >> bit) & 1)
+                lines += switch_lines(f"k_{bit}", (code >> bit) & 1)
             lines += [f"dc vexcess {low} {high} {step}", f"wrdata pwl_{index}_{code}.txt i(va1) i(va2)"]
     lines.append(".endc")
     return "\n".join(lines)
@@ -439,7 +456,7 @@ def amplifier_fixture(divider):
     return f"""\
 vdda vdda 0 dc {{vdd}}
 vddd vddd 0 dc {{vddd}}
-xbias vdda 0 vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias_ok bias
+xbias vdda 0 vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias_ok vg pc bias
 * the core's and the PWL cells' mirrors as the bias block's loads
 xloadcore icore icore 0 0 sg13_hv_nmos w=4u l=4u
 xloadpwl1 ipwl1 ipwl1 0 0 sg13_hv_nmos w=4u l=4u
@@ -488,13 +505,11 @@ def noise_deck(parameters):
         "* the core's resistors, each on its own current",
         placed(tokens["xr3"], {"e2": "r3_top", "e": "0", "vss": "0"}, tag="noise"),
         f"ir3 0 r3_top dc {collector:.6e}",
-        "vdda vdda 0 dc {vdd}",
     ]
+    lines += bias_lines()
     for bit in range(design.BITS[0]):
-        lines.append(placed(tokens[f"xk0_{bit}"], {"e": "string_top", "a": "r5_top", "vss": "0"}, tag="noise"))
-        level = "{vdd}" if (design.START[0] >> bit) & 1 else "0"
-        inverse = "0" if (design.START[0] >> bit) & 1 else "{vdd}"
-        lines += [f"vk0_{bit} k0_{bit} 0 dc {level}", f"vk0b_{bit} k0b_{bit} 0 dc {inverse}"]
+        lines += k0_switch_lines(tokens, bit, {"e": "string_top", "a": "r5_top", "vss": "0"}, tag="noise",
+                                 high=(design.START[0] >> bit) & 1)
     lines += [placed(tokens["xr5"], {"a": "r5_top", "vss": "0"}, tag="noise"), f"istring 0 string_top dc {string:.6e}"]
     lines += [placed(tokens["xrd1"], {"vref": "rd1_top", "vb": "0", "vss": "0"}, tag="noise"),
               f"ird1 0 rd1_top dc {divider:.6e}"]

@@ -9,10 +9,11 @@ import numpy as np
 
 from . import decks, tc
 from .measure import MeasureError, read_table, settle_time
-from .ngspice import Bench
+from .ngspice import Bench, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 STOP = 45e-6
+STEPS = ("20n", "10n")
 
 
 def include(bench, name):
@@ -41,7 +42,7 @@ def transient(bench, codes):
     pins = []
     for pin, level in levels.items():
         pins += [f"v{pin} {pin}_drive 0 dc {level * vddd}", f"r{pin} {pin}_drive {pin} 1k"]
-    body = "\n".join([
+    circuit = "\n".join([
         include(bench, "fsm.inc"),
         include(bench, "faitrim.inc"),
         *pins,
@@ -56,14 +57,17 @@ def transient(bench, codes):
         "rrst rst_src rst_n 1k",
         "xdut vdda vddd 0 vref clk rst_n ready " + " ".join(decks.CODE_PINS) + " faitrim",
         "cload vref 0 5p",
-        ".control",
-        "save v(vref) v(ready) i(vdda)",
-        f"tran 5n {STOP} 0 20n",
-        "linearize v(vref) v(ready) i(vdda)",
-        "wrdata settle.txt v(vref) v(ready) i(vdda)",
-        ".endc",
     ])
-    bench.run("settle", body, minutes=25)
+    # A stall in the npn model is run once more with a shorter step limit.
+    for attempt, step in enumerate(STEPS):
+        control = [".control", "save v(vref) v(ready) i(vdda)", f"tran 5n {STOP} 0 {step}",
+                   "linearize v(vref) v(ready) i(vdda)", "wrdata settle.txt v(vref) v(ready) i(vdda)", ".endc"]
+        try:
+            bench.run(f"settle_{attempt}", "\n".join([circuit, *control]), minutes=25)
+            break
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower() or attempt + 1 == len(STEPS):
+                raise
     time, (vref, ready, current) = read_table(bench.folder / "settle.txt", 3)
     return time, vref, ready, -current, vddd
 

@@ -12,8 +12,10 @@ from .ngspice import Bench, SimulationError
 
 
 SETTLED = (18e-6, 20e-6)
-# A stall in the npn model moves with the ramp, so a stalled point is tried with two others.
-RAMPS = ("1u", "3u", "2u")
+# A stall in the npn model moves with the ramp, so a stalled point is tried with two others, and
+# then with a 20 ns step limit: at slow_cold a point stalled in the bias's start-up kick, about
+# 0.5 us after each of the three ramps ended, and ran through with the shorter step.
+RAMPS = (("1u", "100n"), ("3u", "100n"), ("2u", "100n"), ("1u", "20n"))
 # A ramp that stalls in the HBT model ends its transient early with this message.
 STALL = r"timestep too small|simulation\(s\) aborted|transient op failed|operating point could not"
 
@@ -36,11 +38,11 @@ def settled_points(bench, name, points, extra_nodes=None):
     nodes |= extra_nodes or {}
     start, stop = SETTLED
     results, todo, retried = {}, [tuple(point) + ((),) * (4 - len(point)) for point in points], 0
-    for attempt, ramp in enumerate(RAMPS):
+    for attempt, (ramp, step) in enumerate(RAMPS):
         control = ["save " + " ".join(f"v({node})" for node in nodes.values())]
         for label, codes, temp, extra in todo:
             control += [f"alterparam ramp_time={ramp}", "reset", f"option temp={temp}",
-                        decks.alter_codes(codes, vddd), *extra, f"tran 20n {stop} 0 100n"]
+                        decks.alter_codes(codes, vddd), *extra, f"tran 20n {stop} 0 {step}"]
             control += [f"meas tran {label}_{key} avg v({node}) from={start} to={stop}" for key, node in nodes.items()]
             control.append("destroy all")
         # Batch ngspice exits 1 when the deck's last transient stalls, so the control block quits

@@ -1,5 +1,5 @@
 * Brokaw core: 1:8 npn pair, cascoded collectors, R3/R4/R5 string, divider and core start-up
-.subckt bgcore vdda vss vref vb a vt1 vt2 cp cn icore hold
+.subckt bgcore vdda vss vg vref vb a vt1 vt2 cp cn icore hold
 + k0_0 k0_1 k0_2 k0_3 k0_4 k0_5 k0_6 k0_7 k0b_0 k0b_1 k0b_2 k0b_3 k0b_4 k0b_5 k0b_6 k0b_7
 
 * npn pair, Q1 (4 units) on c1/e, Q2 (32 units) on c2/e2
@@ -7,15 +7,31 @@ xarray c1 c2 vb e e2 vss npn_array
 xr3 e2 e vss rppd w=2u l=84.97u                $ 10.88 kOhm, delta VBE = VT ln 8 at 5 uA
 
 * R4 is the K0 trim alone, about 6.4 kOhm at code 128 and 45 Ohm (0.55 mV at VREF at 27 C) a step.
-* Every switch has Ron = 0.05 r, so the switches' positive TC stays a small part of R4 and of a step.
-xk0_0 e r4_1 k0_0 k0b_0 vdda vss trimres r=47.37 rw=10u wn=736u  $ LSB
-xk0_1 r4_1 r4_2 k0_1 k0b_1 vdda vss trimres r=94.74 rw=10u wn=368u
-xk0_2 r4_2 r4_3 k0_2 k0b_2 vdda vss trimres r=189.47 rw=4u wn=184u
-xk0_3 r4_3 r4_4 k0_3 k0b_3 vdda vss trimres r=378.95 rw=4u wn=92u
-xk0_4 r4_4 r4_5 k0_4 k0b_4 vdda vss trimres r=757.89 rw=2u wn=46u
-xk0_5 r4_5 r4_6 k0_5 k0b_5 vdda vss trimres r=1515.8 rw=2u wn=23u
-xk0_6 r4_6 r4_7 k0_6 k0b_6 vdda vss trimres r=3031.6 rw=2u wn=11.5u
-xk0_7 r4_7 a k0_7 k0b_7 vdda vss trimres r=6063.2 rw=2u wn=5.75u   $ MSB
+* Every switch has Ron of about 0.05 r with its gate on vg, so the switches' positive TC stays a
+* small part of R4 and of a step. With the same switches as on a VDDA gate (0.08 r at 45 C) the
+* switches' bow took most of the PWL cells' work, and the trim chose K1 and K2 near code 1.
+* The MSB sits at the emitter node and the LSB, whose switch is widest, at node A: the switches'
+* capacitance on e lifted the core's gain by 10 dB at 3 MHz and took the loop's crossover with it.
+xk0_7 e r4_1 k0_7 k0b_7 vg vss trimres r=6063.2 rw=2u wn=10.06u               $ MSB
+xk0_6 r4_1 r4_2 k0_6 k0b_6 vg vss trimres r=3031.6 rw=2u wn=20.12u ng=2
+xk0_5 r4_2 r4_3 k0_5 k0b_5 vg vss trimres r=1515.8 rw=2u wn=40.25u ng=5
+xk0_4 r4_3 r4_4 k0_4 k0b_4 vg vss trimres r=757.89 rw=2u wn=80.5u ng=10
+xk0_3 r4_4 r4_5 k0_3 k0g_3 vg vss trimres r=378.95 rw=4u wn=161u ng=20
+xk0_2 r4_5 r4_6 k0_2 k0g_2 vg vss trimres r=189.47 rw=4u wn=322u ng=40
+xk0_1 r4_6 r4_7 k0_1 k0g_1 vg vss trimres r=94.74 rw=10u wn=644u ng=80
+xk0_0 r4_7 a k0_0 k0g_0 vg vss trimres r=47.37 rw=10u wn=1288u ng=161        $ LSB
+
+* gate resistors of the four widest switches
+* Above about 1 MHz each gate follows its channel, so the gate oxide no longer loads the string.
+* With the gates on the shifters directly the core's gain rose by 10 dB from 0.3 to 3 MHz, and the
+* loop crossed near the core's own poles with 18 to 30 degrees of margin. Each resistor times its
+* gate's capacitance is about 0.2 us. At four times that, the gates were still settling when the
+* tc bench read VREF after a cold power-up, and the trim at tt came out at 2.96 ppm/C.
+xrg0 k0b_0 k0g_0 vss rhigh w=0.5u l=16u        $ 48 kOhm with about 4.4 pF of gate
+xrg1 k0b_1 k0g_1 vss rhigh w=0.5u l=32u        $ 95 kOhm with half of that
+xrg2 k0b_2 k0g_2 vss rhigh w=0.5u l=63u        $ 0.19 MOhm with a quarter
+xrg3 k0b_3 k0g_3 vss rhigh w=0.5u l=63u        $ 0.19 MOhm with an eighth
+
 xr5 a vss vss rppd w=1u l=115.6u              $ 29.5 kOhm, node A at about 0.29 V, K0 near 128 at tt
 
 * collector cascodes and loads

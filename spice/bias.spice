@@ -1,20 +1,27 @@
 * Self-biased PTAT current bias with start-up, cascoded outputs and analog_ok
-.subckt bias vdda vss vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias_ok
+.subckt bias vdda vss vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias_ok vg pc
 
 * PTAT loop, I = n VT ln(8) / rptat
 xmn1 vn vn vss vss sg13_hv_nmos w=20u l=2u    $ 1 uA deep in weak inversion
-xmn2_1 pc vn ns vss sg13_hv_nmos w=20u l=2u   $ 8 units against xmn1 for ln(8)
-xmn2_2 pc vn ns vss sg13_hv_nmos w=20u l=2u   $ 8 units against xmn1 for ln(8)
-xmn2_3 pc vn ns vss sg13_hv_nmos w=20u l=2u   $ 8 units against xmn1 for ln(8)
-xmn2_4 pc vn ns vss sg13_hv_nmos w=20u l=2u   $ 8 units against xmn1 for ln(8)
-xmn2_5 pc vn ns vss sg13_hv_nmos w=20u l=2u   $ 8 units against xmn1 for ln(8)
-xmn2_6 pc vn ns vss sg13_hv_nmos w=20u l=2u   $ 8 units against xmn1 for ln(8)
-xmn2_7 pc vn ns vss sg13_hv_nmos w=20u l=2u   $ 8 units against xmn1 for ln(8)
-xmn2_8 pc vn ns vss sg13_hv_nmos w=20u l=2u   $ 8 units against xmn1 for ln(8)
-xrptat ns vss vss rppd w=1u l=253u            $ 65 kOhm, sets 1 uA at 27 C
+xmn2_1 n2 vn ns vss sg13_hv_nmos w=20u l=2u   $ 8 units against xmn1 for ln(8)
+xmn2_2 n2 vn ns vss sg13_hv_nmos w=20u l=2u   $ 8 units against xmn1 for ln(8)
+xmn2_3 n2 vn ns vss sg13_hv_nmos w=20u l=2u   $ 8 units against xmn1 for ln(8)
+xmn2_4 n2 vn ns vss sg13_hv_nmos w=20u l=2u   $ 8 units against xmn1 for ln(8)
+xmn2_5 n2 vn ns vss sg13_hv_nmos w=20u l=2u   $ 8 units against xmn1 for ln(8)
+xmn2_6 n2 vn ns vss sg13_hv_nmos w=20u l=2u   $ 8 units against xmn1 for ln(8)
+xmn2_7 n2 vn ns vss sg13_hv_nmos w=20u l=2u   $ 8 units against xmn1 for ln(8)
+xmn2_8 n2 vn ns vss sg13_hv_nmos w=20u l=2u   $ 8 units against xmn1 for ln(8)
+xrptat ns vss vss rppd w=1u l=244u            $ 62.7 kOhm, sets 1 uA at 27 C
+
+* NMOS cascodes of the PTAT pair
+* Without them the drain of xmn2 follows VDDA, and its DIBL in weak inversion moved every output
+* current by 2.3 to 3.7 % from 2.7 to 3.6 V. The stacked diode puts n2 at vn, so both halves of
+* the pair see the same drain voltage, which no longer depends on VDDA.
+xmn1c vnc vnc vn vss sg13_hv_nmos w=20u l=2u  $ diode on xmn1, same size as xmn2c
+xmn2c pc vnc n2 vss sg13_hv_nmos w=20u l=2u   $ cascode of the 8 units, at the unit current
 
 xmpa na pp vdda vdda sg13_hv_pmos w=8u l=4u   $ unit mirror, 1 uA, L=4u for output resistance
-xmpca vn pc na vdda sg13_hv_pmos w=8u l=1u    $ cascode
+xmpca vnc pc na vdda sg13_hv_pmos w=8u l=1u   $ cascode
 xmpb nb pp vdda vdda sg13_hv_pmos w=8u l=4u   $ unit mirror, 1 uA
 xmpcb pp pc nb vdda sg13_hv_pmos w=8u l=1u    $ cascode of the diode side
 xrcas pp pc vss rppd w=1u l=800u              $ 200 kOhm, 0.2 V cascode step keeps the mirror saturated
@@ -98,4 +105,29 @@ xmgbn1 gokrb gokr vss vss sg13_hv_nmos w=1u l=1u $ buffer
 xmgbp1 gokrb gokr vdda vdda sg13_hv_pmos w=2u l=1u
 xmgbn2 bias_ok gokrb vss vss sg13_hv_nmos w=1u l=1u
 xmgbp2 bias_ok gokrb vdda vdda sg13_hv_pmos w=2u l=1u
+
+* gate rail of the trim switches
+* The trim switches' gates swing between VSS and vg, which does not follow VDDA, so that their
+* on-resistance and with it R4 and the PWL degeneration do not either. A copy of iflat into an
+* rppd sets vset near 1.2 V, a VGS-based part plus a PTAT part, both ratios of rppd. vg is
+* vset times 1.75, regulated by a pair against the divider tap vt and a PMOS pass device,
+* whose own pole is on vg with the switch gates as its capacitance. The bias loop overshoots
+* when it starts, and vg with it, so the tap side of the pair sinks from vg: vg then comes down
+* at the tail current and not through the divider's 1.75 MOhm alone.
+* vset is not taken from VREF. Through the switches that closes a second loop around the
+* amplifier, and the loop bench read 44.7 dB of loop gain instead of 82 dB, with a resonance
+* near 20 kHz.
+xmvv ov dv vdda vdda sg13_hv_pmos w=8u l=4u     $ as xmfv, the VGS/R share
+xmvp ov pp vdda vdda sg13_hv_pmos w=2.9u l=4u   $ as xmfp, the PTAT share
+xmvc vset pc ov vdda sg13_hv_pmos w=8u l=1u     $ cascode
+xrvset vset vss vss rppd w=0.5u l=2308u         $ 1.2 MOhm, vset about 1.2 V at 1 uA
+xmgts gts vn vss vss sg13_hv_nmos w=10u l=2u    $ tail, half of xmn1, 0.5 uA PTAT
+xmgtc gt vnc gts vss sg13_hv_nmos w=10u l=2u    $ cascode of the tail
+xmga gd vset gt vss sg13_hv_nmos w=4u l=4u      $ pair on vset
+xmgb vg vt gt vss sg13_hv_nmos w=4u l=4u        $ pair on the tap, sinks from vg, so a high vg comes down at the tail current
+xmgd gd gd vdda vdda sg13_hv_pmos w=2u l=4u     $ diode
+xmgp og gd vdda vdda sg13_hv_pmos w=12u l=4u    $ six times xmgd, 1.2 uA for the divider and 0.25 uA for xmgb with the pair balanced
+xmgc vg pc og vdda sg13_hv_pmos w=12u l=1u      $ cascode, so the pass current does not follow VDDA
+xrtop vg vt vss rhigh w=0.5u l=276u             $ 0.75 MOhm, its ratio to xrbot alone sets vg
+xrbot vt vss vss rhigh w=0.5u l=368u            $ 1 MOhm
 .ends bias

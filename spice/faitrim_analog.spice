@@ -5,16 +5,16 @@
 + cal eq lclk half dac_0 dac_1 dac_2 dac_3 dac_4 dac_5 comp trip aok
 
 * bias
-xbias vdda vss vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias_ok bias
+xbias vdda vss vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias_ok vg pc bias
 
 * Brokaw core and divider
 * vsense is the divider top. The IP ties it to vref at the pin, and the loop bench opens it there.
-xcore vdda vss vsense vb a vt1 vt2 cp cn icore bias_okb
+xcore vdda vss vg vsense vb a vt1 vt2 cp cn icore bias_okb
 + k0a_0 k0a_1 k0a_2 k0a_3 k0a_4 k0a_5 k0a_6 k0a_7 k0ab_0 k0ab_1 k0ab_2 k0ab_3 k0ab_4 k0ab_5 k0ab_6 k0ab_7 bgcore
 
 * curvature cells
-xpwl1 vdda vss a vt1 ipwl1 k1a_0 k1a_1 k1a_2 k1a_3 k1a_4 k1ab_0 k1ab_1 k1ab_2 k1ab_3 k1ab_4 pwl
-xpwl2 vdda vss a vt2 ipwl2 k2a_0 k2a_1 k2a_2 k2a_3 k2a_4 k2ab_0 k2ab_1 k2ab_2 k2ab_3 k2ab_4 pwl
+xpwl1 vdda vss vg pc a vt1 ipwl1 k1a_0 k1a_1 k1a_2 k1a_3 k1a_4 k1ab_0 k1ab_1 k1ab_2 k1ab_3 k1ab_4 pwl
+xpwl2 vdda vss vg pc a vt2 ipwl2 k2a_0 k2a_1 k2a_2 k2a_3 k2a_4 k2ab_0 k2ab_1 k2ab_2 k2ab_3 k2ab_4 pwl
 
 * error amplifier
 xota vdda vss cp cn vref y x m iota iflat calg calgb
@@ -42,24 +42,25 @@ xholdref vref bias_okb vss vss sg13_hv_nmos w=4u l=0.5u $ holds VREF near 0 V ag
 xlatch vdda vss y m cala calab eqa lclka ilatch calg calgb compa tripa latch
 
 * trim codes up
-xupk0_0 vdda vddd vss k0_0 k0a_0 k0ab_0 lsup
-xupk0_1 vdda vddd vss k0_1 k0a_1 k0ab_1 lsup
-xupk0_2 vdda vddd vss k0_2 k0a_2 k0ab_2 lsup
-xupk0_3 vdda vddd vss k0_3 k0a_3 k0ab_3 lsup
-xupk0_4 vdda vddd vss k0_4 k0a_4 k0ab_4 lsup
-xupk0_5 vdda vddd vss k0_5 k0a_5 k0ab_5 lsup
-xupk0_6 vdda vddd vss k0_6 k0a_6 k0ab_6 lsup
-xupk0_7 vdda vddd vss k0_7 k0a_7 k0ab_7 lsup
-xupk1_0 vdda vddd vss k1_0 k1a_0 k1ab_0 lsup
-xupk1_1 vdda vddd vss k1_1 k1a_1 k1ab_1 lsup
-xupk1_2 vdda vddd vss k1_2 k1a_2 k1ab_2 lsup
-xupk1_3 vdda vddd vss k1_3 k1a_3 k1ab_3 lsup
-xupk1_4 vdda vddd vss k1_4 k1a_4 k1ab_4 lsup
-xupk2_0 vdda vddd vss k2_0 k2a_0 k2ab_0 lsup
-xupk2_1 vdda vddd vss k2_1 k2a_1 k2ab_1 lsup
-xupk2_2 vdda vddd vss k2_2 k2a_2 k2ab_2 lsup
-xupk2_3 vdda vddd vss k2_3 k2a_3 k2ab_3 lsup
-xupk2_4 vdda vddd vss k2_4 k2a_4 k2ab_4 lsup
+* The static codes run from the gate rail vg, so the trim switches' gates do not follow VDDA.
+xupk0_0 vg vddd vss k0_0 k0a_0 k0ab_0 lsup
+xupk0_1 vg vddd vss k0_1 k0a_1 k0ab_1 lsup
+xupk0_2 vg vddd vss k0_2 k0a_2 k0ab_2 lsup
+xupk0_3 vg vddd vss k0_3 k0a_3 k0ab_3 lsup
+xupk0_4 vg vddd vss k0_4 k0a_4 k0ab_4 lsup
+xupk0_5 vg vddd vss k0_5 k0a_5 k0ab_5 lsup
+xupk0_6 vg vddd vss k0_6 k0a_6 k0ab_6 lsup
+xupk0_7 vg vddd vss k0_7 k0a_7 k0ab_7 lsup
+xupk1_0 vg vddd vss k1_0 k1a_0 k1ab_0 lsup
+xupk1_1 vg vddd vss k1_1 k1a_1 k1ab_1 lsup
+xupk1_2 vg vddd vss k1_2 k1a_2 k1ab_2 lsup
+xupk1_3 vg vddd vss k1_3 k1a_3 k1ab_3 lsup
+xupk1_4 vg vddd vss k1_4 k1a_4 k1ab_4 lsup
+xupk2_0 vg vddd vss k2_0 k2a_0 k2ab_0 lsup
+xupk2_1 vg vddd vss k2_1 k2a_1 k2ab_1 lsup
+xupk2_2 vg vddd vss k2_2 k2a_2 k2ab_2 lsup
+xupk2_3 vg vddd vss k2_3 k2a_3 k2ab_3 lsup
+xupk2_4 vg vddd vss k2_4 k2a_4 k2ab_4 lsup
 
 * calibration interface up
 * Gated by analog_ok, so that the analog side is in the logic's reset state (loop closed, latch
@@ -97,5 +98,7 @@ xwiota iota vss cparasitic c=20f
 xwiflat iflat vss cparasitic c=20f
 xwipwl1 ipwl1 vss cparasitic c=20f
 xwipwl2 ipwl2 vss cparasitic c=20f
+xwvg vg vss cparasitic c=60f $ the rail runs to 18 shifters, the core and both PWL cells
+xwpc pc vss cparasitic c=20f
 
 .ends faitrim_analog

@@ -1,5 +1,5 @@
 * Piecewise-linear cell: degenerated PMOS pair, rectifier and PMOS output mirror into node A
-.subckt pwl vdda vss a vt itail ks_0 ks_1 ks_2 ks_3 ks_4 ksb_0 ksb_1 ksb_2 ksb_3 ksb_4
+.subckt pwl vdda vss vg pc a vt itail ks_0 ks_1 ks_2 ks_3 ks_4 ksb_0 ksb_1 ksb_2 ksb_3 ksb_4
 
 * pair, node A against the threshold vt
 xmpa da a sa sa sg13_hv_pmos w=20u l=2u       $ 2 uA a side, weak inversion, own well
@@ -8,26 +8,31 @@ xmpb x vt sb sb sg13_hv_pmos w=20u l=2u       $ matched to xmpa
 * degeneration, 100 to 400 kOhm a side, at least five times 2/gm
 * Segments are in while their bit is low, so a higher code gives a steeper slope.
 xrha sa ha0 vss rppd w=0.5u l=197u            $ 100 kOhm fixed part
-xkha0 ha0 ha1 ksb_0 ks_0 vdda vss trimres r=9.68k rw=0.5u wn=2u wp=10u  $ LSB, in while ks_0 is low
-xkha1 ha1 ha2 ksb_1 ks_1 vdda vss trimres r=19.36k rw=0.5u wn=2u wp=10u
-xkha2 ha2 ha3 ksb_2 ks_2 vdda vss trimres r=38.72k rw=0.5u wn=2u wp=10u
-xkha3 ha3 ha4 ksb_3 ks_3 vdda vss trimres r=77.44k rw=0.5u wn=2u wp=10u
-xkha4 ha4 itail ksb_4 ks_4 vdda vss trimres r=154.88k rw=0.5u wn=2u wp=10u
+xkha0 ha0 ha1 ksb_0 ks_0 vg vss trimres r=9.68k rw=0.5u wn=2u wp=10u  $ LSB, in while ks_0 is low
+xkha1 ha1 ha2 ksb_1 ks_1 vg vss trimres r=19.36k rw=0.5u wn=2u wp=10u
+xkha2 ha2 ha3 ksb_2 ks_2 vg vss trimres r=38.72k rw=0.5u wn=2u wp=10u
+xkha3 ha3 ha4 ksb_3 ks_3 vg vss trimres r=77.44k rw=0.5u wn=2u wp=10u
+xkha4 ha4 itail ksb_4 ks_4 vg vss trimres r=154.88k rw=0.5u wn=2u wp=10u
 xrhb sb hb0 vss rppd w=0.5u l=197u            $ 100 kOhm fixed part
-xkhb0 hb0 hb1 ksb_0 ks_0 vdda vss trimres r=9.68k rw=0.5u wn=2u wp=10u  $ LSB, in while ks_0 is low
-xkhb1 hb1 hb2 ksb_1 ks_1 vdda vss trimres r=19.36k rw=0.5u wn=2u wp=10u
-xkhb2 hb2 hb3 ksb_2 ks_2 vdda vss trimres r=38.72k rw=0.5u wn=2u wp=10u
-xkhb3 hb3 hb4 ksb_3 ks_3 vdda vss trimres r=77.44k rw=0.5u wn=2u wp=10u
-xkhb4 hb4 itail ksb_4 ks_4 vdda vss trimres r=154.88k rw=0.5u wn=2u wp=10u
+xkhb0 hb0 hb1 ksb_0 ks_0 vg vss trimres r=9.68k rw=0.5u wn=2u wp=10u  $ LSB, in while ks_0 is low
+xkhb1 hb1 hb2 ksb_1 ks_1 vg vss trimres r=19.36k rw=0.5u wn=2u wp=10u
+xkhb2 hb2 hb3 ksb_2 ks_2 vg vss trimres r=38.72k rw=0.5u wn=2u wp=10u
+xkhb3 hb3 hb4 ksb_3 ks_3 vg vss trimres r=77.44k rw=0.5u wn=2u wp=10u
+xkhb4 hb4 itail ksb_4 ks_4 vg vss trimres r=154.88k rw=0.5u wn=2u wp=10u
 
 * rectifier, the excess of the vt branch over the A branch leaves x through xmn3
 xmn1 da da vss vss sg13_hv_nmos w=8u l=4u     $ A branch, 2 uA
 xmn2 x da vss vss sg13_hv_nmos w=8u l=4u      $ copy of the A branch sinks from x
 xmn3 x x vss vss sg13_hv_nmos w=28u l=4u ng=7 $ 7 units take the excess
-xmn4 pd x vss vss sg13_hv_nmos w=4u l=4u      $ 1 unit, scales the excess by 1/7
+xmn4 n4 x vss vss sg13_hv_nmos w=4u l=4u      $ 1 unit, scales the excess by 1/7
+xmn4c pd vg n4 vss sg13_hv_nmos w=4u l=1u     $ cascode on the quiet rail, holds xmn4's drain off VDDA
 
 * output, turned round so that it sources into node A
-xmp1 pd pd vdda vdda sg13_hv_pmos w=4u l=4u   $ diode
-xmp2 a pd vdda vdda sg13_hv_pmos w=4u l=4u    $ sources the scaled excess into A
+* Both sides are cascoded from the bias block's cascode line. Plain, the mirror's output
+* resistance let VREF move by 112 uV from 2.7 to 3.6 V at 125 C, where both cells conduct.
+xmp1 o1 pd vdda vdda sg13_hv_pmos w=4u l=4u   $ diode through its cascode
+xmp1c pd pc o1 vdda sg13_hv_pmos w=4u l=1u    $ cascode, about 0.2 V across xmp1
+xmp2 o2 pd vdda vdda sg13_hv_pmos w=4u l=4u   $ sources the scaled excess into A
+xmp2c a pc o2 vdda sg13_hv_pmos w=4u l=1u     $ cascode, as xmp1c
 
 .ends pwl

@@ -312,7 +312,10 @@ def test_a_plateau_that_reaches_a_range_end_gives_its_middle():
 def test_instance_lines_read_the_core_netlist():
     tokens = blocks.instance_lines()
     assert tokens["xr3"][1:3] == ["e2", "e"]
-    assert [name for name in tokens if name.startswith("xk0_")] == [f"xk0_{bit}" for bit in range(8)]
+    assert sorted(name for name in tokens if name.startswith("xk0_")) == [f"xk0_{bit}" for bit in range(8)]
+    # the MSB at the emitter node, the LSB, whose switch is widest, at node A
+    assert tokens["xk0_7"][1] == "e" and tokens["xk0_0"][2] == "a"
+    assert tokens["xrg0"][1:3] == ["k0b_0", "k0g_0"] and tokens["xk0_0"][4] == "k0g_0"
     assert blocks.placed(tokens["xr5"], {"a": "top", "vss": "0"}, tag="noise").split()[:4] == ["xr5_noise", "top", "0", "0"]
 
 
