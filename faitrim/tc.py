@@ -1,4 +1,7 @@
-"""tc bench: the three-temperature trim search, then VREF from -40 to 125 C at the chosen codes."""
+"""tc bench: the three-temperature trim search, then VREF from -40 to 125 C at the chosen codes.
+
+Both read DC operating points swept in temperature, and fall back to power-up transients for a
+point that the sweep does not find regulating."""
 
 import os
 import re
@@ -7,7 +10,7 @@ import sys
 import numpy as np
 
 from . import blocks, decks, design, model, trim
-from .measure import box_tc_ppm, largest
+from .measure import MeasureError, box_tc_ppm, largest, read_table
 from .ngspice import Bench, SimulationError
 
 
@@ -18,6 +21,10 @@ SETTLED = (18e-6, 20e-6)
 RAMPS = (("1u", "100n"), ("3u", "100n"), ("2u", "100n"), ("1u", "20n"))
 # A ramp that stalls in the HBT model ends its transient early with this message.
 STALL = r"timestep too small|simulation\(s\) aborted|transient op failed|operating point could not"
+# The amplifier's inputs V(CP) - V(CN) in a point of a DC sweep: the loop regulates when they are
+# within its offset (about 0.1 mV at tt, the pair's sigma 1.4 mV), so a point beyond this is taken
+# for another solution of the circuit and run as a power-up transient.
+REGULATED = 10e-3
 
 
 def settled_points(bench, name, points, extra_nodes=None):
@@ -26,9 +33,9 @@ def settled_points(bench, name, points, extra_nodes=None):
     A point may carry a fourth item, control lines that run after its codes are set. Nodes of
     extra_nodes are averaged over the same window and returned under their keys.
 
-    A cold DC operating point of the whole cell fails in gmin and source stepping, while the
-    circuit starts cleanly from a ramp, so every point is a short power-up transient. A point
-    whose ramp stalls is run again with a slower ramp, and then once more with a third.
+    Each point is a short power-up transient, which the circuit starts cleanly from where a DC
+    operating point may find another solution. A point whose ramp stalls is run again with a
+    slower ramp, then with a third, and then with a shorter step limit.
     """
     vddd = float(os.environ["SIGNOFF_VDDD"])
     nodes = {"vref": "vref"}
@@ -71,16 +78,76 @@ def settled_points(bench, name, points, extra_nodes=None):
     return results, retried
 
 
+def swept_points(bench, name, sweeps):
+    """VREF and the npn nodes from DC sweeps of temperature, for each (label, codes, temperatures)
+    with temperatures in equal steps; the point at index i of a sweep is under label_i.
+
+    ngspice finds the operating point at the first temperature by gmin stepping and each next one
+    from the one before, about 1.5 s a point where a power-up transient takes 30 s. At tt the 13
+    trim points of both ways agree to 6 to 13 uV, the transients reading higher in their 18 to
+    20 us window. A sweep that fails, or a point whose amplifier is not regulating, is left out of
+    the results for the caller to run as a transient.
+    """
+    nodes = {"vref": "vref", "cp": "xdut.cp", "cn": "xdut.cn"}
+    for device, (collector, emitter) in decks.VCE_PROBES.items():
+        nodes[f"{device}c"] = collector
+        nodes[f"{device}e"] = emitter
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    results = {}
+    for number, (label, codes, temps) in enumerate(sweeps):
+        temps = np.asarray(temps, dtype=float)
+        step = float(temps[1] - temps[0]) if len(temps) > 1 else 1.0
+        if len(temps) > 1 and not np.allclose(np.diff(temps), step):
+            raise ValueError(f"{label}: the temperatures {temps} are not in equal steps")
+        table = f"{name}_{number}.txt"
+        (bench.folder / table).unlink(missing_ok=True)
+        control = [".control", "save " + " ".join(f"v({node})" for node in nodes.values()),
+                   decks.alter_codes(codes, vddd), f"dc temp {temps[0]} {temps[-1]} {step}",
+                   f"wrdata {table} " + " ".join(f"v({node})" for node in nodes.values()), ".endc"]
+        try:
+            bench.run(f"{name}_{number}", "\n".join([decks.analog_dc(codes), *control]))
+            swept, columns = read_table(bench.folder / table, len(nodes))
+        except (SimulationError, MeasureError) as error:
+            print(f"{label}: the DC sweep gave no table ({error}); its points run as transients", file=sys.stderr)
+            continue
+        if len(swept) != len(temps) or not np.allclose(swept, temps):
+            print(f"{label}: the DC sweep gave temperatures {swept}; its points run as transients", file=sys.stderr)
+            continue
+        reading = dict(zip(nodes, columns))
+        for index in range(len(temps)):
+            if not abs(reading["cp"][index] - reading["cn"][index]) <= REGULATED:
+                continue
+            result = {"vref": float(reading["vref"][index])}
+            for device in decks.VCE_PROBES:
+                result[f"vce_{device}"] = float(reading[f"{device}c"][index] - reading[f"{device}e"][index])
+            results[f"{label}_{index}"] = result
+    return results
+
+
+def dc_then_transient(bench, name, sweeps):
+    """The points of swept_points, with any that it left out run as power-up transients."""
+    results = swept_points(bench, name, sweeps)
+    missing = [(f"{label}_{index}", codes, temp) for label, codes, temps in sweeps
+               for index, temp in enumerate(temps) if f"{label}_{index}" not in results]
+    retried = 0
+    if missing:
+        found, retried = settled_points(bench, f"{name}_transient", missing)
+        results |= found
+    print(f"{name}_transient_points = {len(missing)}")
+    print(f"{name}_retried_points = {retried}")
+    return results
+
+
 def trim_readings(bench):
     """VREF at the three trim temperatures for the start codes and one step of each code, and
     the untrimmed VREF at 27 C."""
-    points = [(f"r{index}_{point}", codes, temp) for index, codes in enumerate(trim.code_sets())
+    # the trim temperatures are not in equal steps, so each point is a sweep of its own
+    sweeps = [(f"r{index}_{point}", codes, [temp]) for index, codes in enumerate(trim.code_sets())
               for point, temp in enumerate(design.T_TRIM)]
-    points.append(("untrimmed", design.START, design.T_NOMINAL))
-    results, retried = settled_points(bench, "trim", points)
-    print(f"trim_retried_points = {retried}")
-    print(f"vref_untrimmed_v = {results['untrimmed']['vref']:.6f}")
-    readings = [[results[f"r{index}_{point}"]["vref"] for point in range(3)] for index in range(4)]
+    sweeps.append(("untrimmed", design.START, [design.T_NOMINAL]))
+    results = dc_then_transient(bench, "trim", sweeps)
+    print(f"vref_untrimmed_v = {results['untrimmed_0']['vref']:.6f}")
+    readings = [[results[f"r{index}_{point}_0"]["vref"] for point in range(3)] for index in range(4)]
     return np.array(design.T_TRIM), np.array(readings)
 
 
@@ -102,11 +169,10 @@ def sweep(bench, codes):
     """VREF and every npn's Vce from -40 to 125 C in 5 K steps."""
     low, high = design.T_RANGE
     temps = np.arange(low, high + 0.1, 5.0)
-    points = [(f"t{index}", codes, temp) for index, temp in enumerate(temps)]
-    results, retried = settled_points(bench, "sweep", points)
-    print(f"sweep_retried_points = {retried}")
-    vref = np.array([results[label]["vref"] for label, _, _ in points])
-    vce = {device: max(results[label][f"vce_{device}"] for label, _, _ in points) for device in decks.VCE_PROBES}
+    results = dc_then_transient(bench, "sweep", [("t", codes, temps)])
+    labels = [f"t_{index}" for index in range(len(temps))]
+    vref = np.array([results[label]["vref"] for label in labels])
+    vce = {device: max(results[label][f"vce_{device}"] for label in labels) for device in decks.VCE_PROBES}
     return temps, vref, vce
 
 

@@ -30,17 +30,4 @@ xout vref x vdda vdda sg13_hv_pmos w=104u l=4u ng=26 $ 13 times xloadm for 15 uA
 xmiller x xz cap_cmim w=62u l=62u $ 5.8 pF, about 0.8 MHz GBW with the pair gm
 xzero xz vref vss rppd w=0.5u l=38.5u $ 20 kOhm, well above 1/gm2, puts the zero in the left half plane against the core's own poles
 
-* supply ripple cancellation
-* x follows VDDA, so a ripple on VDDA drives jwCc times the ripple through the Miller capacitor,
-* and stage 1 had to supply it from an input error: that set the 1 kHz PSRR at 57 to 62 dB.
-* A matched capacitor from the diode node r to VSS draws the same current from the diode, and
-* the mirror hands it to y. The loop does not see the branch, and r, a diode node, recovers
-* from a supply ramp by itself.
-xripplecap r vss cap_cmim w=62u l=62u $ matched to xmiller
-xrippled r r vdda vdda sg13_hv_pmos w=8u l=8u $ diode, large for little flicker noise
-xripplesink r iota vss vss sg13_hv_nmos w=2u l=8u $ 0.25 uA through the diode, small and long for little noise into y
-xrippleout y r vdda vdda sg13_hv_pmos w=8u l=8u $ mirrors the capacitor's current into y
-* The DC part of xrippleout's current is taken back out of y, so stage 1 stays balanced and the
-* calibration takes up the mismatch.
-xripplesinky y iota vss vss sg13_hv_nmos w=2u l=8u $ matched to xripplesink
 .ends ota

@@ -104,6 +104,24 @@ ran through, while sample 11 of that bench stops in ngspice, so the row has no f
 calibration, which that error feeds, holds at every corner (doc/design_review.rst, C1, and
 doc/failures.md).
 
+### Supply rejection
+
+The trim switches' gates swing between VSS and a gate rail vg of about 2.1 V, which the bias block
+regulates from a copy of its flat current on an rppd, so their on-resistance, and with it R4 and the
+PWL degeneration, does not follow VDDA. The shifters of the static codes run from vg, and the wells
+of the switches' PMOS halves sit on it. The PWL segments sit at 1.0 to 1.5 V, where the switches
+conduct through their PMOS halves, so the three low bits' switches are widened with 1/r to keep
+them at 4 to 6 % of their segments. The PTAT pair of the bias and the PWL cells' output mirrors
+are cascoded, because their drains saw the whole supply change. The K0 string has its MSB at the
+emitter node and its widest switches at node A behind gate resistors, so that their capacitance
+does not lift the core's gain at a few MHz. What remains of the 1 kHz PSRR is set by the Miller
+capacitor: x follows VDDA, so a supply ripple drives current through it, which stage 1 supplies
+from an input error.
+
+Row psrr_low_supply_hot holds the 1 kHz PSRR at 2.7 V and 125 C with each corner's devices and
+passives, where the switches have the least gate drive, and phase_margin_code_ends runs the loop
+bench with K0 at 0 and 255.
+
 ### Calibration comparator and trim DAC
 
 Each bit of the search takes four clock cycles. It starts with y shorted to the mirror node m of

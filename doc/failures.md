@@ -9,7 +9,8 @@ simulations at the corner named.
 gmin stepping, source stepping and ngspice's transient fallback for almost 7 minutes of CPU and
 then gave up on the npn array, and nodesets taken from a settled transient did not help. The cell
 starts cleanly from a 1 us supply ramp (VREF 1.1952 V after 20 us). The trim search and the
-temperature sweep therefore read every point from a 20 us power-up transient at its temperature.
+temperature sweep therefore read every point from a 20 us power-up transient at its temperature,
+until the cell of today converged (DC sweeps in place of power-up transients, below).
 
 **HBT self-heating stalls a cold ramp.** At -40 C the power-up transient stopped at 2.4 us with a
 timestep of 1e-19 s in xq2_1 of the npn array. With the model's self-heating off the ramp runs,
@@ -173,6 +174,125 @@ One 0.5u/200u PMOS of the same W/L has no midpoint; with it the startup bench ru
 ramps at all three corners (VREF peak at most 1.2153 V, Vce at most 1.284 V) and
 pause_integrate_last gives 0.115 mV (runs build/run_su1 and build/run_su2).
 
+## Supply rejection
+
+**VREF followed VDDA through the trim switches.** The K0 switches carry the core current, and
+their gates swung with VDDA through the up-shifters, so R4 followed the supply: VREF moved by
+0.8 mV/V and the 1 kHz PSRR was 52 to 53 dB (drawn, run CI6). At 2.7 V and 125 C, where the
+switches have the least overdrive and mobility, it fell to 47.6, 47.0 and 48.1 dB with tt, ss and
+ff devices and their passives, under the specification's 50 dB (drawn, `signoff sim
+signoff/faitrim.toml psrr --corner tt,slow_cold,fast_hot --at vdd=2.7 --at temp=125`). No bench
+had run that crossing, since the corners pair 125 C with 3.6 V. With the K shifters and the
+switches' wells on a quiet 3.3 V source the same circuit gave -92.5 dB at 10 Hz at tt (schematic
+with the drawn cells, run build/exp/runs/e1). The shifters of the static codes now run from a
+gate rail vg near 2.1 V that the bias block makes, and the wells of the PMOS halves sit on it
+too. With the gates at 2.2 V, VREF moves by 3.7 mV per volt of the rail at tt and K0 = 128; the
+PWL cells' switches add about 1 uV/V (run build/exp/runs/e3). Row psrr_low_supply_hot now holds
+the crossing at 2.7 V and 125 C: 91.7, 90.1 and 92.7 dB with the same devices (drawn, run CI8).
+
+**The bias currents followed VDDA.** Every output of the PTAT bias rose by 2.3 to 3.7 % from
+2.7 to 3.6 V (tt, slow_cold, fast_hot, run build/exp/runs/bias_*), because the drain of the
+eight-unit NMOS of the PTAT pair sat on the cascode line and its DIBL in weak inversion moved its
+current. NMOS cascodes on both halves of the pair bring it to 0.03 to 0.06 % (run
+build/new_bias).
+
+**The PWL cells' output mirror let VREF follow VDDA when hot.** At fast_hot and 125 C, VREF moved
+by 132 uV from 2.7 to 3.6 V with the rail quiet, 112 uV of it from the PWL cells' own supply
+(run build/exp/runs/dis_*): both cells conduct there, and their PMOS output mirror and the NMOS
+that feeds it saw the whole supply change. Both are cascoded now, which left 5 uV (run
+build/exp/runs/pwl_casc).
+
+**The 1 kHz PSRR was set by the Miller capacitor.** x follows VDDA, so a ripple drives jwCc
+times the ripple through the 5.8 pF, which stage 1 supplies from an input error. With the rail
+quiet the 1 kHz PSRR was 56.9 to 62.0 dB over K0 = 0, 128 and 255 and the three corners, lowest at
+K0 = 255 where the core's gain is lowest (run build/exp/runs/b_*). Three attempts:
+1. Cascode compensation, the capacitor from VREF into the source of an NMOS common-gate device
+   on y. The 1 kHz PSRR rose to 74 to 99 dB, but above gm/Cc of the common-gate device the
+   amplifier's gain flattened near the core's gain and, with the core's rise from the K0
+   switches, the loop crossed at 5 to 7 MHz with negative margin. With a 5 uA common-gate
+   device the output stage's own loop still peaked by 11 dB near 3 MHz (run build/exp/runs/s*).
+2. A matched capacitor from VDDA into the source of a common-gate device on y, outside the
+   loop. The PSRR was 71 to 100 dB with the loop unchanged, but a 1 us supply ramp pumped
+   19 pC into that source, cut the device off and left stage 1 unbalanced by its 0.25 uA,
+   8 mV at the input, until the charge had bled away about 55 us later (run build/vgsettle).
+3. The matched capacitor from a PMOS diode node to VSS, mirrored into y. A diode node
+   recovers from a ramp by itself. With the diode at 0.5 uA and 2u/8u, in strong inversion, it
+   still settled with 2.3 us and left VREF 0.1 mV low at 20 us; at 0.25 uA and 8u/8u it is
+   within 2 uV there. The 1 kHz PSRR was 77 to 112 dB over the three codes and corners (run
+   build/noise3 and build/new4). The sign-off run then showed what no run had tried: a
+   calibration while VDDA ramps. S2 is open during the search, so the Miller capacitor's
+   current no longer reaches y, while the mirrored copy still did. A 100 us ramp to 3.6 V
+   feeds y about 0.2 uA during the search, and review run ramp_clock ended 5.81 mV off
+   (row ramp_calibration, at most 0.4 mV; drawn, run CI8).
+
+The branch is taken out. The Miller capacitor sets the 1 kHz PSRR, 58.0 to 61.2 dB at the three
+corners and 57.3 to 61.0 dB at 2.7 V and 125 C, above the specification's 50 dB (drawn, `signoff
+sim signoff/faitrim.toml psrr`).
+
+**The core's gain rose with the K0 switches' capacitance.** Once the 8 pF from x to VDDA was
+taken out, the loop crossed at 4.5 to 4.8 MHz with 18 to 30 degrees of margin at K0 = 0 and 128
+(run build/exp/runs/c3_orig). The widest switches sat at the emitter node, where their 3 pF of
+gate and junction lifted the core's gain by 10 dB between 0.3 and 3 MHz. The K0 string now has
+its MSB at the emitter and its LSB at node A, its switches in fingers of about 8 um, and gate
+resistors on the four widest, so that their gates follow the channel above about 0.2 MHz. The
+loop then crosses at 0.77 to 1.56 MHz with 77 to 92 degrees at K0 = 0, 128 and 255 (run
+build/new6).
+
+**Gate resistors that settled slowly.** 1 MOhm on each of the four widest K0 gates left the
+LSB's gate 2 mV above its shifter 20 us after a 3 us supply ramp, because that gate has about
+2.5 pF, and VREF then moved by 40 uV after the tc bench's reading window (run build/vgsettle).
+The resistors are now scaled to their gates, 0.3 MOhm on the LSB switch.
+
+**A gate rail that settled slowly, or followed VREF.** vg as a copy of iflat into 1.1 MOhm took
+about 60 us to settle on the switch gates after a power-up.
+A flipped voltage follower cannot work here, since its sensing device's drain must sit one VSG
+below VDDA, far above vg; vg then stayed at VDDA less 0.6 V. A common-gate sense of the divider
+tap gave vg from 1.7 to 2.1 V and 2.5 to 4.7 mV of change over the supply range. Regulated
+against VREF itself, vg closed a second loop through the switches and the amplifier: the loop
+bench then read 44.7 dB of loop gain instead of 82 dB, and a resonance near 20 kHz (runs
+build/new_bias2, build/new3). The rail is now regulated by a pair against a copy of iflat on an
+rppd, 2.04 to 2.08 V at the three corners and 1.9 to 2.2 V from -40 to 125 C, and its tap side
+sinks from vg so that the bias loop's start-up overshoot does not leave it high (run
+build/new5).
+
+**K1 and K2 near code 1 with the switches on the gate rail.** With the K0 switches as they were
+for a VDDA gate, on vg their on-resistance rose to about 0.08 r at 45 C (R4 at code 0 from 607 to
+1028 Ohm, block bench at tt). Its bow did most of the PWL cells' work, and the trim chose K1 = 3
+and K2 = 1 at tt and K1 = K2 = 1 at slow_cold (drawn, `signoff sim signoff/faitrim.toml tc
+settle --corner tt,slow_cold,fast_hot --samples 0`, run build/c1). The switches are now 1.75 times
+wider, about 0.05 r again.
+
+**Gate resistors that left the trim readings unsettled.** With the K0 gate resistors at about
+0.75 us against their gates, the tc bench at tt chose K0 = 126, K1 = 20 and K2 = 3 and gave
+2.96 ppm/C, where its fit predicted a spread of 0.154 mV and the sweep gave 0.586 mV, and over 10
+mismatch samples one sample left K1 at 31 (trim_codes_inside missed; drawn, `signoff sim
+signoff/faitrim.toml tc --corner tt --samples 10`, run build/mm1). At -40 C the core starts about
+12 us into the power-up, the gates follow the channel up and were still settling at the bench's
+20 us reading, and VREF moved by 45 uV after it with the start codes (run build/vgsettle). With the
+resistors at a quarter (about 0.2 us) the same bench at tt chooses K0 = 128, K1 = 21 and K2 = 8 and
+gives 0.69 ppm/C, a spread of 0.137 mV against 0.159 mV predicted, and the loop keeps 74 to 89
+degrees of margin and 10.6 to 15.2 dB of gain margin at K0 = 0, 128 and 255 (runs build/tB and
+build/lB). Without the resistors the trim is the same.
+
+**K1 at the end of its range in one mismatch sample.** The PWL segments sit at 1.0 to 1.5 V, so
+with their gates on vg the NMOS halves of the PWL switches barely conduct. The 2u/10u switches of
+every bit put 2.5 to 3.4 kOhm across a shorted 9.68 kOhm LSB segment at 125 and -40 C (DC op, tt,
+K1 = 21; 0.9 to 1.6 kOhm with the gates on VDDA, run build/dcsweep), so the code's weights were no
+longer binary and followed temperature. Over 10 mismatch samples at tt sample 10 took K1 = 31, the
+end of its range (trim_codes_inside missed; drawn, run CI8, and the same with DC sweeps, run
+build/dc_tc_all). Three attempts:
+1. With the K0 gate resistors at a quarter, sample 10 still took K1 = 31 (run CI8; the note on
+   gate resistors above).
+2. The three low bits' switches widened with 1/r, 16u/80u, 8u/40u and 4u/20u, which puts 0.43 to
+   0.60 kOhm across the LSB segment. Over samples 1 to 9 K1 lies between 11 and 27, but sample 8
+   takes K2 = 0, the other end of a range (run build/w_tc_tt; tt K0 = 128, K1 = 20, K2 = 7).
+3. The second divider tap raised by 10.5 mV, so that the second knee moves from 70 to 80 C and
+   K2 would need a steeper slope. It went the other way: at tt K2 fell to 6 and K1 rose to 22, and
+   slow_cold kept K2 = 1 (run build/k_tc_tt, samples 1 to 5, and build/k_tc_sf). The tap is back.
+The widened switches stay. trim_codes_inside stays in signoff/pending: K2 sits low in its range
+(7 at tt, 1 at slow_cold), and a code range centred on what the dice need is the knee move of
+the third compensation segment.
+
 ## Calibration logic and shifters
 
 **d_cosim reset.** ngspice's Icarus shim writes 0 to every input before any Verilog process runs,
@@ -203,6 +323,46 @@ shifters are now gated instead: each output goes through a NOR with analog_ok on
 low and the DAC sits at mid code, whatever the latches hold.
 
 ## Simulation time and convergence
+
+**A cold trim point that stalled at every ramp.** With the gate rail, the tc bench's trim at
+slow_cold stalled on its first point (start codes, -40 C) in the npn model with the 1, 3 and 2 us
+ramps, each time about 0.5 us after the ramp had ended, while the bias loop was starting (run
+build/c2). The same point ran through with a 20 ns step limit, so a point that stalls three times
+is now run once more with it, and the settle bench runs a stalled transient again with a 10 ns
+limit. The slow_cold trim then ran with three points retried (run build/c3).
+
+**The tc bench past its 30-minute time-out.** With the gate rail and the rebuilt K0 string, one
+power-up transient of the whole cell took 28 to 47 s of CPU at tt from -40 to 125 C beside a
+running sign-off, against 24 to 35 s for the circuit before (one point of the sweep deck for each circuit, run
+side by side outside the sign-off). The bench runs 13 such points for the trim and 34
+for the sweep, and the sign-off run on a clean clone stopped it in the sweep at all three corners
+and in the mismatch samples (run CI7, stopped after 2 hours). With 60 minutes the next whole run
+took 2 hours 23 minutes on 8 cores, tc and its ten samples 390 minutes of CPU and the cal bench
+435 (run CI8), and the project's CI stopped such a run at its 2-hour limit. The bench now reads DC
+sweeps (next note).
+
+**DC sweeps in place of power-up transients.** With the array's self-heating off and the 1 TOhm
+node shunts, `op` of today's whole cell converges by gmin stepping: at tt it gave VREF 1.199648 V
+at 27 C and 1.199587 V at -40 C in about 10 s each, the values of the power-up transients, and a DC
+sweep of temperature from -40 to 125 C in 5 K steps took 55 s for all 34 points, each from the
+one before, where the transients took about 15 minutes (run build/dcsweep). The tc bench now
+reads its 13 trim points and its sweep from DC sweeps, and runs a point as a power-up transient
+only where its sweep fails or its amplifier inputs are more than 10 mV apart, as another solution
+of the circuit would leave them. At tt the 13 trim points of both ways agree to 6 to 13 uV, the
+transients reading higher at the end of their 20 us, and the search chose the same codes (128,
+21, 8). Over the three corners and 10 samples at tt no point fell back to a transient, and a tc
+run took 6.5 minutes at tt alone, against about 31 (runs build/dc_tc and build/dc_tc_all).
+
+**Power-up stalls in the calibration deck at slow_cold.** In run CI8 the cal deck of slow_cold
+sample 8 stopped at 1.512 us with a timestep of 1.25e-20 s in npn unit x0 of the array, so
+offset_cal had no figure there. The first 5 us of the 20 slow_cold samples, with the deck's 10 ns
+step limit and today's cell, stopped in sample 6 at 1.515 us, where the bias's start-up kick pulls
+the cascode line pc down at 9 V/us and the core's npn turn on from zero current. With the kick
+device four times longer sample 6 ran through and sample 8 stopped at 1.617 us instead, so the kick
+stays as it was (runs build/screen). As in the notes below, the stall moves with any change rather
+than going away. The cal bench is therefore a command bench around the same deck, which runs a
+deck that stops with a timestep too small again with a shorter step limit, 20 ns first and then
+10 and 7 ns, and prints how many times it did.
 
 **The decision bench stops at tt sample 11.** In the whole sign-off runs of the four-cycle
 comparator (build/run_ci5 and build/run_ci6), one transient of the decision bench's threshold
