@@ -361,8 +361,21 @@ the cascode line pc down at 9 V/us and the core's npn turn on from zero current.
 device four times longer sample 6 ran through and sample 8 stopped at 1.617 us instead, so the kick
 stays as it was (runs build/screen). As in the notes below, the stall moves with any change rather
 than going away. The cal bench is therefore a command bench around the same deck, which runs a
-deck that stops with a timestep too small again with a shorter step limit, 20 ns first and then
-10 and 7 ns, and prints how many times it did.
+deck that stops with a timestep too small again, and prints how many times it did.
+
+**The calibration runs took half of the sign-off run.** The cal bench's 66 whole-circuit runs of
+34 us took 8.5 to 9 minutes each at tt with eight running side by side. At that pace they need
+about 470 minutes of CPU, over half of the sign-off run, which was heading for two hours (run
+CI9 on a clean clone, stopped after 33 minutes). Its time points are set by truncation error, not by the step limit: at tt with 9.5 mV
+injected, 20 ns in place of 10 ns took 333 s in place of 343 s, and a clock with smooth edges
+and no breakpoints was slower still (run build/clk). A trtol of 20 took 255 s, the trapezoidal
+rule 265 s and a relative tolerance of 1e-3 in place of 1e-4 took 170 s, each with the same code
+and an offset after calibration within 0.01 uV. The first run of each deck now takes 1e-3 and a
+20 ns step limit; a run that stops with a timestep too small runs again with 1e-4 and 20 ns, then
+10 and 7 ns. At slow_cold three of five first runs (samples 1 to 3 and both injections) stopped
+at 0.39 to 1.81 us and ran again at 1e-4; samples 2 and 3, which ran through, gave 0.279753 and
+0.026465 mV with codes 31 and 33 at 1e-3, and 0.279754 and 0.026463 mV with the same codes at
+1e-4 (runs build/rel3_sc and build/rel4_sc).
 
 **The decision bench stops at tt sample 11.** In the whole sign-off runs of the four-cycle
 comparator (build/run_ci5 and build/run_ci6), one transient of the decision bench's threshold
