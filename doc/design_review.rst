@@ -370,12 +370,20 @@ C1 and C2 went in; the sign-off run covers those benches at slow_cold again.
        passives 4.13 us (run build/cross_latch_ss), fast_hot at 2.7 V 2.69 us (run
        build/cross_latch_fh). The last is the shortest, and a bit's latch clocks come 2 us apart,
        so the watchdog keeps a margin of about a third there
+   * - 2.7 V and 125 C, tt, ss and ff
+     - fail, mended
+     - PSRR at 1 kHz 47.6, 47.0 and 48.1 dB, since the K0 switches' gates followed VDDA. With the
+       gates on the rail vg, 59.1, 57.3 and 61.0 dB (row psrr_low_supply_hot, run build/w_ppl)
 
 The three failures had one cause, which the whole sign-off run then showed at the specification's
 own corners too (16.1, 14.2 and 23.7 degrees). The first cut's comparator kept a 4 pF copy of x that
 sat on x whenever cal was low, and the loop had been compensated with it. The comparator of C1
 reads y against m and took that capacitor away, so the crossover moved from about 2.4 MHz to 4.3
-to 4.8 MHz, into the pole of the mirror node m. The error amplifier now has 8 pF of its own from x
-to VDDA, and the loop crosses over near 1.5 MHz: 64.9, 70.7 and 61.1 degrees at tt, slow_cold and
-fast_hot (runs build/run_loopcx8a and build/run_loopcx8d). After that change only the loop bench
-and the latch bench were run again at the crossings.
+to 4.8 MHz, into the pole of the mirror node m. The amplifier then had 8 pF from x to VDDA, which went
+when the K0 string was rebuilt for the trim switches' gate rail. With the circuit as it is now, the
+loop bench and the startup bench were run again at fast_hot with 2.7 V and at both passive
+crossings: the loop crosses at 0.76 to 1.55 MHz with 73.9 to 89.0 degrees at K0 = 0, 128 and 255,
+VREF settles at 1.1942 to 1.2062 V, and the npn Vce peaks at 1.326 V during a 1 us ramp with ss
+transistors and best-case passives. The 100 us ramp at that crossing stopped at 89 us with a
+timestep too small in the npn array, so it has no figure (drawn, runs build/crossings/fast_hot_2v7
+and build/crossings/passives).

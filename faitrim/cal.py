@@ -2,13 +2,10 @@
 calibration.
 
 The deck is benches/inc/cal_top.inc and cal_measure.inc around the IP, as the review decks have
-it, with the offset injection of vos_inject.inc. The first run of a deck takes ngspice's default
-relative tolerance of 1e-3 in place of the configuration's 1e-4: at tt with 9.5 mV injected it took
-170 s of CPU in place of 333 s, with the same code and READY time and the offset after calibration
-within 0.01 uV. A run that stops in the npn model with a timestep too small is run again with the
-configuration's tolerance and then shorter step limits: at slow_cold the power-up stopped in one
-or two of 20 mismatch samples, 0.5 us after the ramp, where the bias loop's start-up kick turns
-the core on, and the sample that stopped moved with the step limit and with the kick's size.
+it, with the offset injection of vos_inject.inc. A run that stops in the npn model with a timestep
+too small is run again with a shorter step limit: at slow_cold the power-up stopped in one or two
+of 20 mismatch samples, 0.5 us after the ramp, where the bias loop's start-up kick turns the core
+on, and the sample that stopped moved with the step limit and with the kick's size.
 """
 
 import os
@@ -17,14 +14,14 @@ import sys
 from . import settle
 from .ngspice import Bench, SimulationError
 
-# relative tolerance and step limit of the transient, first and after each stall
-ATTEMPTS = (("1e-3", "20n"), ("1e-4", "20n"), ("1e-4", "10n"), ("1e-4", "7n"))
+# the transient's step limit, first and after each stall
+STEPS = ("20n", "10n", "7n")
 TRAN = "tran 5n 34u 0 10n"
 FIGURES = ("vos_pre_mv", "vos_signed_mv", "vos_mv", "ready_us", "code", "vref_v")
 
 
 def deck(bench):
-    """The calibration deck with the relative tolerance and step limit left as {reltol} and {step}."""
+    """The calibration deck with the step limit left as {step}."""
     parameter = os.environ.get("SIGNOFF_VOS_INJECT", "0")
     parts = [settle.include(bench, "fsm.inc"), settle.include(bench, "faitrim.inc"),
              settle.include(bench, "codes.inc"), f".param vos_inject={parameter}",
@@ -33,21 +30,20 @@ def deck(bench):
     text = "\n".join(parts)
     if text.count(TRAN) != 1:
         raise SimulationError(f"cal_top.inc has no single '{TRAN}' line to set the step limit in")
-    return text.replace("{", "{{").replace("}", "}}").replace(TRAN, "option reltol={reltol}\ntran 5n 34u 0 {step}")
+    return text.replace("{", "{{").replace("}", "}}").replace(TRAN, "tran 5n 34u 0 {step}")
 
 
 def run(bench):
     template = deck(bench)
-    for attempt, (reltol, step) in enumerate(ATTEMPTS):
+    for attempt, step in enumerate(STEPS):
         try:
-            _, values = bench.run(f"cal_{attempt}", template.format(reltol=reltol, step=step), minutes=30)
+            _, values = bench.run(f"cal_{attempt}", template.format(step=step), minutes=30)
         except SimulationError:
             log = bench.folder / f"cal_{attempt}.log"
             stalled = log.exists() and "timestep too small" in log.read_text().lower()
-            if not stalled or attempt + 1 == len(ATTEMPTS):
+            if not stalled or attempt + 1 == len(STEPS):
                 raise
-            print(f"cal_{attempt} stopped with a timestep too small (reltol {reltol}, step limit {step})",
-                  file=sys.stderr)
+            print(f"cal_{attempt} stopped with a timestep too small at a {step} step limit", file=sys.stderr)
             continue
         return values, attempt
     raise AssertionError("unreachable")

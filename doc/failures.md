@@ -188,7 +188,8 @@ with the drawn cells, run build/exp/runs/e1). The shifters of the static codes n
 gate rail vg near 2.1 V that the bias block makes, and the wells of the PMOS halves sit on it
 too. With the gates at 2.2 V, VREF moves by 3.7 mV per volt of the rail at tt and K0 = 128; the
 PWL cells' switches add about 1 uV/V (run build/exp/runs/e3). Row psrr_low_supply_hot now holds
-the crossing at 2.7 V and 125 C: 91.7, 90.1 and 92.7 dB with the same devices (drawn, run CI8).
+the crossing at 2.7 V and 125 C: 59.1, 57.3 and 61.0 dB with the same devices (drawn, run
+build/w_ppl), where the Miller capacitor sets what remains (below).
 
 **The bias currents followed VDDA.** Every output of the PTAT bias rose by 2.3 to 3.7 % from
 2.7 to 3.6 V (tt, slow_cold, fast_hot, run build/exp/runs/bias_*), because the drain of the
@@ -227,7 +228,7 @@ K0 = 255 where the core's gain is lowest (run build/exp/runs/b_*). Three attempt
 
 The branch is taken out. The Miller capacitor sets the 1 kHz PSRR, 58.0 to 61.2 dB at the three
 corners and 57.3 to 61.0 dB at 2.7 V and 125 C, above the specification's 50 dB (drawn, `signoff
-sim signoff/faitrim.toml psrr`).
+sim signoff/faitrim.toml psrr loop pwl`, run build/w_ppl).
 
 **The core's gain rose with the K0 switches' capacitance.** Once the 8 pF from x to VDDA was
 taken out, the loop crossed at 4.5 to 4.8 MHz with 18 to 30 degrees of margin at K0 = 0 and 128
@@ -364,18 +365,21 @@ than going away. The cal bench is therefore a command bench around the same deck
 deck that stops with a timestep too small again, and prints how many times it did.
 
 **The calibration runs took half of the sign-off run.** The cal bench's 66 whole-circuit runs of
-34 us took 8.5 to 9 minutes each at tt with eight running side by side. At that pace they need
-about 470 minutes of CPU, over half of the sign-off run, which was heading for two hours (run
-CI9 on a clean clone, stopped after 33 minutes). Its time points are set by truncation error, not by the step limit: at tt with 9.5 mV
-injected, 20 ns in place of 10 ns took 333 s in place of 343 s, and a clock with smooth edges
-and no breakpoints was slower still (run build/clk). A trtol of 20 took 255 s, the trapezoidal
-rule 265 s and a relative tolerance of 1e-3 in place of 1e-4 took 170 s, each with the same code
-and an offset after calibration within 0.01 uV. The first run of each deck now takes 1e-3 and a
-20 ns step limit; a run that stops with a timestep too small runs again with 1e-4 and 20 ns, then
-10 and 7 ns. At slow_cold three of five first runs (samples 1 to 3 and both injections) stopped
-at 0.39 to 1.81 us and ran again at 1e-4; samples 2 and 3, which ran through, gave 0.279753 and
-0.026465 mV with codes 31 and 33 at 1e-3, and 0.279754 and 0.026463 mV with the same codes at
-1e-4 (runs build/rel3_sc and build/rel4_sc).
+34 us took 8.5 to 9 minutes each at tt with eight running side by side, over half of the CPU of a
+sign-off run that was heading for two hours on this machine (run CI9 on a clean clone, stopped
+after 33 minutes; during run CI10 `top` showed 43 % of the CPU stolen by the hypervisor). Their time
+points are set by truncation error, not by the step limit: at tt with 9.5 mV injected, 20 ns in
+place of 10 ns took 333 s in place of 343 s, and a clock with smooth edges and no breakpoints was
+slower still (run build/clk). A trtol of 20 took 255 s, the trapezoidal rule 265 s and a relative
+tolerance of 1e-3 in place of 1e-4 170 s, each with the same code and an offset after calibration
+within 0.01 uV. A first run at 1e-3 with the configuration's 1e-4 after a stall was tried in run
+CI10: half of the first runs stopped with a timestep too small, most at 1.39 to 2.7 us in the
+power-up and two at 12.7 and 20.7 us, and the runs that ran again took 710 to 900 s against 320
+to 450 s for those that ran through, against about 520 s at 1e-4 alone (run CI9). That is slower,
+so the bench runs at 1e-4 with a 20 ns step limit, and a run that stops again with 10 and then
+7 ns. Where both tolerances ran through they agreed: slow_cold samples 2 and 3 gave 0.279753 and
+0.026465 mV at 1e-3 and 0.279754 and 0.026463 mV at 1e-4, with the same codes (runs
+build/rel3_sc and build/rel4_sc).
 
 **The decision bench stops at tt sample 11.** In the whole sign-off runs of the four-cycle
 comparator (build/run_ci5 and build/run_ci6), one transient of the decision bench's threshold
