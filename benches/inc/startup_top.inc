@@ -1,8 +1,6 @@
-startup: whole reference from a 0 V supply, calibration clock idle, RST_N high from the start
-.include inc/fsm.inc
-.include inc/faitrim.inc
-.include inc/codes.inc
-.param ramp=1u
+* whole reference from a 0 V supply, calibration clock idle, RST_N high from the start, for the
+* startup bench (faitrim/startup.py), which includes the IP and the code pins before it and sets
+* .param ramp
 
 * both supplies ramp together and RST_N follows VDDD
 vdda vdda 0 pwl(0 0 {ramp} {vdd})
@@ -29,4 +27,3 @@ cload vref 0 5p
 .meas tran vce_q1_max_v max par('v(xdut.xanalog.xcore.c1)-v(xdut.xanalog.xcore.e)') from=0 to={ramp+40u}
 .meas tran vce_q2_max_v max par('v(xdut.xanalog.xcore.c2)-v(xdut.xanalog.xcore.e2)') from=0 to={ramp+40u}
 .meas tran vce_max_v param='max(vce_q1_max_v, vce_q2_max_v)'
-.end

@@ -1,0 +1,56 @@
+"""startup bench: the whole reference from a 0 V supply with the calibration clock idle, from
+benches/inc/startup_top.inc.
+
+A run that stops in the npn model with a timestep too small is run again with a shorter step
+limit: at slow_cold with a 1 us ramp the power-up stopped at 1.49 us, where the bias loop's
+start-up kick turns the core on, as the calibration deck's did.
+"""
+
+import os
+import sys
+
+from . import settle
+from .ngspice import Bench, SimulationError
+
+# the transient's step limit, first and after each stall
+STEPS = ("50n", "20n", "10n")
+TRAN = ".tran 20n {ramp+40u} 0 50n"
+FIGURES = ("vref_v", "ready_max_v", "vref_peak_v", "vce_q1_max_v", "vce_q2_max_v", "vce_max_v")
+
+
+def deck(bench):
+    """The startup deck with the step limit left as @STEP@."""
+    ramp = os.environ.get("SIGNOFF_RAMP", "1u")
+    parts = [settle.include(bench, "fsm.inc"), settle.include(bench, "faitrim.inc"),
+             settle.include(bench, "codes.inc"), f".param ramp={ramp}", settle.include(bench, "startup_top.inc")]
+    text = "\n".join(parts)
+    if text.count(TRAN) != 1:
+        raise SimulationError(f"startup_top.inc has no single '{TRAN}' line to set the step limit in")
+    return text.replace(TRAN, ".tran 20n {ramp+40u} 0 @STEP@")
+
+
+def main():
+    bench = Bench()
+    template = deck(bench)
+    for attempt, step in enumerate(STEPS):
+        try:
+            _, values = bench.run(f"startup_{attempt}", template.replace("@STEP@", step), minutes=30)
+        except SimulationError:
+            log = bench.folder / f"startup_{attempt}.log"
+            stalled = log.exists() and "timestep too small" in log.read_text().lower()
+            if not stalled or attempt + 1 == len(STEPS):
+                raise
+            print(f"startup_{attempt} stopped with a timestep too small at a {step} step limit", file=sys.stderr)
+            continue
+        missing = [name for name in FIGURES if name not in values]
+        if missing:
+            raise SimulationError(f"the startup deck printed no {missing[0]}")
+        print(f"stall_retries = {attempt}")
+        for name in FIGURES:
+            print(f"{name} = {values[name]:.7g}")
+        return 0
+    raise AssertionError("unreachable")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -285,14 +285,15 @@ build/dc_tc_all). Three attempts:
 1. With the K0 gate resistors at a quarter, sample 10 still took K1 = 31 (run CI8; the note on
    gate resistors above).
 2. The three low bits' switches widened with 1/r, 16u/80u, 8u/40u and 4u/20u, which puts 0.43 to
-   0.60 kOhm across the LSB segment. Over samples 1 to 9 K1 lies between 11 and 27, but sample 8
-   takes K2 = 0, the other end of a range (run build/w_tc_tt; tt K0 = 128, K1 = 20, K2 = 7).
+   0.60 kOhm across the LSB segment. Sample 10 still takes K1 = 31, and sample 8 now takes
+   K2 = 0, the other end of a range; the other eight keep K1 between 11 and 27 and K2 between 5
+   and 15 (run build/w_tc_tt; tt K0 = 128, K1 = 20, K2 = 7).
 3. The second divider tap raised by 10.5 mV, so that the second knee moves from 70 to 80 C and
    K2 would need a steeper slope. It went the other way: at tt K2 fell to 6 and K1 rose to 22, and
    slow_cold kept K2 = 1 (run build/k_tc_tt, samples 1 to 5, and build/k_tc_sf). The tap is back.
-The widened switches stay. trim_codes_inside stays in signoff/pending: K2 sits low in its range
-(7 at tt, 1 at slow_cold), and a code range centred on what the dice need is the knee move of
-the third compensation segment.
+The widened switches stay, since they keep the codes' weights binary. trim_codes_inside stays in
+signoff/pending: K1 sits high in its range and K2 low (20 and 7 at tt, 16 and 1 at slow_cold), and
+code ranges centred on what the dice need are the knee move of the third compensation segment.
 
 ## Calibration logic and shifters
 
