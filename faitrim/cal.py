@@ -12,7 +12,7 @@ import os
 import sys
 
 from . import settle
-from .ngspice import Bench, SimulationError
+from .ngspice import Bench, SimulationError, print_figures, run_through_stalls
 
 # the transient's step limit, first and after each stall
 STEPS = ("20n", "10n", "7n")
@@ -35,29 +35,13 @@ def deck(bench):
 
 def run(bench):
     template = deck(bench)
-    for attempt, step in enumerate(STEPS):
-        try:
-            _, values = bench.run(f"cal_{attempt}", template.format(step=step), minutes=30)
-        except SimulationError:
-            log = bench.folder / f"cal_{attempt}.log"
-            stalled = log.exists() and "timestep too small" in log.read_text().lower()
-            if not stalled or attempt + 1 == len(STEPS):
-                raise
-            print(f"cal_{attempt} stopped with a timestep too small at a {step} step limit", file=sys.stderr)
-            continue
-        return values, attempt
-    raise AssertionError("unreachable")
+    return run_through_stalls(bench, "cal", [template.format(step=step) for step in STEPS])
 
 
 def main():
     bench = Bench()
     values, retries = run(bench)
-    missing = [name for name in FIGURES if name not in values]
-    if missing:
-        raise SimulationError(f"the cal deck printed no {missing[0]}")
-    print(f"stall_retries = {retries}")
-    for name in FIGURES:
-        print(f"{name} = {values[name]:.6g}")
+    print_figures("cal", values, FIGURES, retries)
     return 0
 
 

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from .measure import read_values
@@ -53,3 +54,33 @@ class Bench:
         if failed and not tolerate:
             raise SimulationError(f"{deck}: the measure {failed[0]} found nothing; see {log}")
         return text, read_values(text)
+
+
+def run_through_stalls(bench, name, decks, minutes=30):
+    """Run the decks in turn, each written for a shorter step limit than the one before, until one
+    runs through. Only a run that stops with a timestep too small moves on to the next deck.
+
+    Returns the values of the run that went through and how many runs before it stopped.
+    """
+    for attempt, deck in enumerate(decks):
+        try:
+            _, values = bench.run(f"{name}_{attempt}", deck, minutes=minutes)
+        except SimulationError:
+            log = bench.folder / f"{name}_{attempt}.log"
+            stalled = log.exists() and "timestep too small" in log.read_text().lower()
+            if not stalled or attempt + 1 == len(decks):
+                raise
+            print(f"{name}_{attempt} stopped with a timestep too small; running the next step limit", file=sys.stderr)
+            continue
+        return values, attempt
+    raise SimulationError(f"{name}: no deck to run")
+
+
+def print_figures(deck, values, names, retries, digits=6):
+    """Print the run's retries and the named figures of a deck, or fail if one is missing."""
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SimulationError(f"the {deck} deck printed no {missing[0]}")
+    print(f"stall_retries = {retries}")
+    for name in names:
+        print(f"{name} = {values[name]:.{digits}g}")

@@ -10,7 +10,7 @@ import os
 import sys
 
 from . import settle
-from .ngspice import Bench, SimulationError
+from .ngspice import Bench, SimulationError, print_figures, run_through_stalls
 
 # the transient's step limit, first and after each stall
 STEPS = ("50n", "20n", "10n")
@@ -32,24 +32,9 @@ def deck(bench):
 def main():
     bench = Bench()
     template = deck(bench)
-    for attempt, step in enumerate(STEPS):
-        try:
-            _, values = bench.run(f"startup_{attempt}", template.replace("@STEP@", step), minutes=30)
-        except SimulationError:
-            log = bench.folder / f"startup_{attempt}.log"
-            stalled = log.exists() and "timestep too small" in log.read_text().lower()
-            if not stalled or attempt + 1 == len(STEPS):
-                raise
-            print(f"startup_{attempt} stopped with a timestep too small at a {step} step limit", file=sys.stderr)
-            continue
-        missing = [name for name in FIGURES if name not in values]
-        if missing:
-            raise SimulationError(f"the startup deck printed no {missing[0]}")
-        print(f"stall_retries = {attempt}")
-        for name in FIGURES:
-            print(f"{name} = {values[name]:.7g}")
-        return 0
-    raise AssertionError("unreachable")
+    values, retries = run_through_stalls(bench, "startup", [template.replace("@STEP@", step) for step in STEPS])
+    print_figures("startup", values, FIGURES, retries, digits=7)
+    return 0
 
 
 if __name__ == "__main__":

@@ -1,0 +1,47 @@
+"""run_through_stalls: a run that stops with a timestep too small moves on to the next deck."""
+
+import pytest
+
+from faitrim.ngspice import SimulationError, run_through_stalls
+
+
+class FakeBench:
+    """Fails the runs named in outcomes with the log text given there, and runs the others."""
+
+    def __init__(self, folder, outcomes):
+        self.folder = folder
+        self.outcomes = outcomes
+        self.ran = []
+
+    def run(self, name, body, minutes=20, tolerate=()):
+        self.ran.append((name, body))
+        log = self.outcomes.get(name)
+        if log is not None:
+            (self.folder / f"{name}.log").write_text(log)
+            raise SimulationError(f"{name} failed")
+        return "", {"vos_mv": 0.1}
+
+
+STALL = "doAnalyses: TRAN:  Timestep too small; time = 1.5e-06, timestep = 1.25e-20\n"
+
+
+def test_first_deck_that_runs_through(tmp_path):
+    bench = FakeBench(tmp_path, {"cal_0": STALL})
+    values, retries = run_through_stalls(bench, "cal", ["deck 20n", "deck 10n", "deck 7n"])
+    assert values == {"vos_mv": 0.1}
+    assert retries == 1
+    assert [body for _, body in bench.ran] == ["deck 20n", "deck 10n"]
+
+
+def test_other_failure_is_not_retried(tmp_path):
+    bench = FakeBench(tmp_path, {"cal_0": "error: READY is not high at the end of the run\n"})
+    with pytest.raises(SimulationError):
+        run_through_stalls(bench, "cal", ["deck 20n", "deck 10n"])
+    assert len(bench.ran) == 1
+
+
+def test_stall_at_every_step_limit_fails(tmp_path):
+    bench = FakeBench(tmp_path, {"startup_0": STALL, "startup_1": STALL})
+    with pytest.raises(SimulationError):
+        run_through_stalls(bench, "startup", ["deck 50n", "deck 20n"])
+    assert len(bench.ran) == 2
