@@ -51,46 +51,51 @@ run vddd_loss at tt).
 ## Results
 
 doc/datasheet.md gives the pins, the power-up and calibration sequence, the trim, the model and
-its dice, and the plots. The table below is the datasheet's. Its figures come from the whole
-sign-off run of this circuit, `.ci/run` on a clean clone (run CI6; its report, table, values and
-run folders are kept in build/run_ci6), at the corners of the specification: tt (3.3 V, 27 C),
-slow_cold (ss, 2.7 V, -40 C, worst-case passives and npn) and fast_hot (ff, 3.6 V, 125 C,
-best-case passives and npn). "Drawn" means npn_array and ota_input simulated from their
-extracted layouts and every other cell from its schematic. The run ended SIGNOFF OPEN: the one
-row that failed is in signoff/pending, and the four planted faults were caught.
+its dice, and the plots. The table below is the datasheet's. Its figures come from bench runs of
+this circuit (`signoff sim`, listed in the datasheet's Runs section) at the corners of the
+specification: tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, worst-case passives and npn) and
+fast_hot (ff, 3.6 V, 125 C, best-case passives and npn). No whole sign-off run of this circuit has
+finished yet: the two clean-clone runs were stopped while their calibration runs went on (runs
+CI9 and CI10). The decision error, the logic, the routed flow and the drawn core's rules are from
+the whole run CI6, whose RTL, flow, drawn cells and comparator are the same. "Drawn" means
+npn_array and ota_input simulated from their extracted layouts and every other cell from its
+schematic. Two rows miss their limits, the trim codes of two mismatch samples and the decision
+error, and both are in signoff/pending.
 
 | parameter | conditions | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|---|
-| VREF, trimmed and calibrated | tt | 1.188 to 1.212 V | 1.1995 V | | | drawn |
-| VREF, trimmed and calibrated | each corner | 1.176 to 1.224 V | 1.1995 V | 1.1982 V | 1.2001 V | drawn |
-| temperature coefficient after trim | box method, -40 to 125 C | at most 15 ppm/C (stretch 8) | 0.64 | 1.20 | 0.84 | drawn |
-| temperature coefficient after trim | 10 mismatch samples | at most 15 ppm/C | 1.21 to 2.30 | | | drawn |
-| trim codes at an end of their range | 10 mismatch samples | none | 0 | | | drawn |
-| npn collector-emitter voltage | trimmed, -40 to 125 C | at most 0.6 V | 0.456 V | 0.437 V | 0.473 V | drawn |
-| supply current after calibration | VDDA | at most 100 uA at tt | 44.9 uA | 33.1 uA | 63.2 uA | drawn |
-| time to READY and VREF within 0.1 % | from a 1 us VDDA ramp | at most 40 us | 28.71 us | 29.71 us | 29.21 us | drawn |
-| PSRR | 1 kHz, 5 pF | at least 50 dB | 53.2 dB | 52.0 dB | 53.4 dB | drawn |
-| phase margin of the loop | 5 pF | at least 55 deg | 64.9 deg | 70.7 deg | 61.1 deg | drawn |
-| output noise, 0.1 to 10 Hz | .noise estimate | at most 10 uVrms | 7.44 | 6.56 | 8.80 | drawn |
-| VREF after power-up, clock idle | 1 us and 100 us ramps from 0 V | 1.14 to 1.26 V | 1.1997 V | 1.2051 V | 1.1936 V | drawn |
-| highest VREF during power-up | 1 us and 100 us ramps | at most 1.26 V | 1.2117 V | 1.2153 V | 1.2066 V | drawn |
-| highest npn Vce during power-up | 1 us and 100 us ramps | at most 1.4 V | 1.285 V | 1.284 V | 1.141 V | drawn |
+| VREF, trimmed and calibrated | tt | 1.188 to 1.212 V | 1.1994 V | | | drawn |
+| VREF, trimmed and calibrated | each corner | 1.176 to 1.224 V | 1.1994 V | 1.1982 V | 1.1996 V | drawn |
+| temperature coefficient after trim | box method, -40 to 125 C | at most 15 ppm/C (stretch 8) | 0.81 | 1.96 | 1.18 | drawn |
+| temperature coefficient after trim | 10 mismatch samples | at most 15 ppm/C | 1.05 to 2.80 | | | drawn |
+| trim codes at an end of their range | 10 mismatch samples | none | **2 samples, unmet** (K1 = 31, K2 = 0) | | | drawn |
+| npn collector-emitter voltage | trimmed, -40 to 125 C | at most 0.6 V | 0.455 V | 0.446 V | 0.465 V | drawn |
+| supply current after calibration | VDDA | at most 100 uA at tt | 47.0 uA | 35.1 uA | 66.1 uA | drawn |
+| time to READY and VREF within 0.1 % | from a 1 us VDDA ramp | at most 40 us | 28.71 us | 29.71 us | 28.71 us | drawn |
+| PSRR | 1 kHz, 5 pF | at least 50 dB | 59.7 dB | 58.0 dB | 61.2 dB | drawn |
+| PSRR | 1 kHz, 5 pF, VDDA 2.7 V and 125 C | at least 50 dB | 59.1 dB | 57.3 dB | 61.0 dB | drawn |
+| phase margin of the loop | 5 pF | at least 55 deg | 82.2 deg | 87.3 deg | 74.7 deg | drawn |
+| phase margin of the loop | 5 pF, K0 = 0 / K0 = 255 | at least 55 deg | 83.8 / 84.9 deg | 89.4 / 89.0 deg | 75.4 / 78.9 deg | drawn |
+| output noise, 0.1 to 10 Hz | .noise estimate | at most 10 uVrms | 7.48 | 6.56 | 8.95 | drawn |
+| VREF after power-up, clock idle | 1 us and 100 us ramps from 0 V | 1.14 to 1.26 V | 1.1996 V | 1.2046 V | 1.1942 V | drawn |
+| highest VREF during power-up | 1 us and 100 us ramps | at most 1.26 V | 1.2051 V | 1.2097 V | 1.1992 V | drawn |
+| highest npn Vce during power-up | 1 us and 100 us ramps | at most 1.4 V | 1.304 V | 1.303 V | 1.151 V | drawn |
 | amplifier offset before calibration | DAC at mid code, sigma of 20 samples | at most 3 mV | 1.39 mV | | | drawn |
 | offset correction, mid code to code 0 | input-referred | at least 10 mV | 11.10 mV | 11.58 mV | 10.93 mV | drawn |
 | offset correction, mid code to code 63 | input-referred | at least 10 mV | 10.80 mV | 11.28 mV | 10.62 mV | drawn |
-| offset after calibration | worst of 20 samples a corner | at most 0.4 mV | 0.185 mV | 0.330 mV | 0.242 mV | drawn |
-| offset after calibration | 9.5 mV injected near each end of the DAC | at most 0.4 mV | 0.050 mV | 0.165 mV | 0.093 mV | drawn |
-| offset after calibration | clock stopped for 8 us in the last bit | at most 0.4 mV | 0.114 mV | | | drawn |
-| offset after calibration | VDDA ramping to 3.6 V in 100 us, 5 mV injected | at most 0.4 mV | 0.042 mV | | | drawn |
-| comparator decision error | 20 samples, code 32 after a bit at code 0 or 63 | at most 0.3 LSB | **0.328 LSB, unmet** (19 samples) | | | drawn |
+| offset after calibration | worst of 20 samples a corner | at most 0.4 mV | 0.246 mV (18 samples) | 0.280 mV (3 samples) | 0.252 mV (18 samples) | drawn |
+| offset after calibration | 9.5 mV injected near each end of the DAC | at most 0.4 mV | 0.039 mV | 0.169 mV | not run | drawn |
+| offset after calibration | clock stopped for 8 us in the last bit | at most 0.4 mV | 0.115 mV | | | drawn |
+| offset after calibration | VDDA ramping to 3.6 V in 100 us, 5 mV injected | at most 0.4 mV | 0.030 mV | | | drawn |
+| comparator decision error | 20 samples, code 32 after a bit at code 0 or 63 | at most 0.3 LSB | **0.328 LSB, unmet** (19 samples, run CI6) | | | drawn |
 | trim DAC DNL | 20 samples | at most 0.5 LSB | 0.388 LSB | | | drawn |
 | trim DAC non-monotonic steps | 20 samples | none | 0 | | | drawn |
-| PWL cell 1 slope at VREF above its knee | K1 = 0 / K1 = 31 | 10 to 17 / 33 to 48 uV/K | 13.08 / 39.49 | 12.75 / 37.48 | 13.39 / 40.50 | drawn |
-| PWL cell 2 slope at VREF above its knee | K2 = 0 / K2 = 31 | 10 to 17 / 33 to 48 uV/K | 13.22 / 40.05 | 12.82 / 38.01 | 13.63 / 41.13 | drawn |
-| READY while VDDD rises after VDDA | RST_N tied to VDDD | at most 0.1 V | 0.84 uV | | | drawn |
+| PWL cell 1 slope at VREF above its knee | K1 = 0 / K1 = 31 | 10 to 17 / 33 to 48 uV/K | 12.68 / 38.03 | 12.57 / 37.59 | 12.78 / 38.28 | drawn |
+| PWL cell 2 slope at VREF above its knee | K2 = 0 / K2 = 31 | 10 to 17 / 33 to 48 uV/K | 12.82 / 38.65 | 12.65 / 38.24 | 13.00 / 38.90 | drawn |
+| READY while VDDD rises after VDDA | RST_N tied to VDDD | at most 0.1 V | 0.85 uV | | | drawn |
 | loop after VDDD is lost mid-search | 2 us after analog_ok falls | closed, DAC at code 32 | closed, 32 | | | drawn |
 | gated up-shifter output | analog_ok low, input high | at most 0.1 V | 1.6 nV | 6 pV | 1.4 uV | schematic |
-| model against transistors | VREF from -40 to 125 C at the trimmed codes | at most 0.5 mV | 0.090 mV | | | model |
+| model against transistors | VREF from -40 to 125 C at the trimmed codes | at most 0.5 mV | 0.100 mV | | | model |
 | calibration logic testbench | Icarus, 324 calibrations | no failure | 0 | | | RTL |
 | unknown outputs after reset | Icarus | none | 0 | | | RTL |
 | routing violations | stock OpenROAD flow | none | 0 | | | routed |
@@ -99,10 +104,13 @@ row that failed is in signoff/pending, and the four planted faults were caught.
 | farthest N+ area from a substrate tie (LU.b) | drawn core | at most 20 um | 11.24 um | | | drawn |
 | wide-line spacing violations | drawn core | none | 0 | | | drawn |
 
-The comparator's decision error misses its limit: 0.328 LSB in 2 of the 19 samples at tt that
-ran through, while sample 11 of that bench stops in ngspice, so the row has no figure there. The offset after
-calibration, which that error feeds, holds at every corner (doc/design_review.rst, C1, and
-doc/failures.md).
+The trim codes of two of the 10 mismatch samples at tt end at a range end, K1 = 31 in sample 10
+and K2 = 0 in sample 8: with the trim switches on the gate rail K1 sits high in its range and K2
+low (doc/failures.md). The comparator's decision error misses its limit: 0.328 LSB in 2 of the 19
+samples at tt that ran through in run CI6, while sample 11 of that bench stops in ngspice, so the
+row has no figure there. The offset after calibration, which that error feeds, holds in each of
+the 39 mismatch samples run on this circuit so far, at most 0.280 mV (doc/design_review.rst, C1,
+and doc/failures.md).
 
 ### Supply rejection
 
@@ -168,8 +176,9 @@ clock cases of the design review at tt (doc/design_review.rst), and `make flow` 
 calibration logic through the OpenROAD flow into build/flow. After a sign-off run, `make dice`
 runs 1,000 dice of the Python model with the mismatch that the transistor runs measured
 (build/dice), and `make plots` draws the datasheet's plots from the runs and the dice. `.ci/run` installs what the tests
-need and calls `make test`. A whole sign-off run takes about 70 minutes on 8 cores, most of it in
-the 60 whole-circuit calibration runs.
+need and calls `make test`. Most of a whole sign-off run is the 66 whole-circuit calibration
+runs, about 5.5 minutes of CPU each at tt alone; run CI9 finished 21 of them and the three tc
+corners in its first 33 minutes on 8 cores.
 
 ## Files
 

@@ -28,13 +28,13 @@ codes then correct curvature only.
 
 | block | function |
 |---|---|
-| bias | self-biased PTAT current loop with a start-up branch, flat current for the DAC, analog_ok |
+| bias | self-biased PTAT current loop with a start-up branch, flat current for the DAC, analog_ok, the trim switches' gate rail vg |
 | bgcore | Brokaw core, npn_array (4 and 32 units in a common centroid), R3, R4 with K0, R5, divider |
 | pwl (twice) | PMOS pair that compares node A with a divider tap and sources current into node A above its knee |
 | ota | two-stage Miller amplifier with the calibration switch S2 between its stages |
 | ota_input | input pair with the 6-bit M-2M trim DAC and its half-LSB step |
 | latch | followers, StrongARM, SR latch and the clock watchdog |
-| lsup, lsupg, lsdn | level shifters between VDDD and VDDA |
+| lsup, lsupg, lsdn | level shifters from VDDD to VDDA (to vg for the static codes) and back |
 | faitrim_cal | calibration FSM on the 1.2 V standard cells |
 
 ## Pins
@@ -93,8 +93,8 @@ between latch clocks (latch bench, schematic, runs in doc/design_review.rst). If
 up-shifters close the loop on mid code.
 
 From the start of a 1 us VDDA ramp, READY rises after 28.71 us at tt (29.71 us at slow_cold,
-29.21 us at fast_hot), and VREF is then within 0.1 % of its final value (figure below, run CI6, drawn). The
-whole circuit runs in ngspice with the FSM in the loop through d_cosim.
+28.71 us at fast_hot), and VREF is then within 0.1 % of its final value (figure below, run
+build/settle2, drawn). The whole circuit runs in ngspice with the FSM in the loop through d_cosim.
 
 ![Power-up with calibration](power_up.png)
 
@@ -109,15 +109,18 @@ the middle of them. `make trim` runs it at tt and then sweeps the trimmed refere
 
 | corner | K0 | K1 | K2 | VREF untrimmed at 27 C | box spread, swept | box spread, predicted |
 |---|---|---|---|---|---|---|
-| tt | 128 | 19 | 9 | 1.1997 V | 0.127 mV | 0.166 mV |
-| slow_cold | 112 | 14 | 6 | 1.2072 V | 0.238 mV | 0.143 mV |
-| fast_hot | 137 | 22 | 15 | 1.1955 V | 0.166 mV | 0.187 mV |
+| tt | 128 | 20 | 7 | 1.1996 V | 0.161 mV | 0.159 mV |
+| slow_cold | 113 | 16 | 1 | 1.2063 V | 0.387 mV | 0.133 mV |
+| fast_hot | 136 | 21 | 6 | 1.1957 V | 0.233 mV | 0.164 mV |
 
-The predicted spread is the fit's, and the swept one comes from a DC sweep of the trimmed
-reference from -40 to 125 C in 5 K steps (run CI6, drawn). Over 10 mismatch samples at tt the
-untrimmed VREF spreads from 1.1749 to 1.2058 V, K0 lands between 116 and 183 of 0 to 255, no code
-sits at an end of its range, and the predicted spread is 0.22 to 0.33 mV where the sweeps give
-0.24 to 0.46 mV (run build/run_tc_model10, drawn, the same samples as run CI6).
+The trim readings and the sweep are DC operating points swept in temperature, and the predicted
+spread is the fit's; the swept one comes from the sweep of the trimmed reference from -40 to
+125 C in 5 K steps (runs build/w_tc_tt and build/w_tc_sf, drawn). Over 10 mismatch samples at tt
+the untrimmed VREF spreads from 1.1707 to 1.2129 V, K0 lands between 101 and 193 of 0 to 255, K1
+between 11 and 31 and K2 between 0 and 15, and the predicted spread is 0.11 to 0.40 mV where the
+sweeps give 0.21 to 0.55 mV (run build/w_tc_tt, drawn). Two samples end at a range end, sample 10
+with K1 = 31 and sample 8 with K2 = 0, so the row of codes at an end is not met: K1 sits high in
+its range and K2 low at every corner.
 
 ## Electrical characteristics
 
@@ -127,40 +130,45 @@ simulated from their extracted layouts and every other block from its schematic 
 wire loads, "schematic" from a bench that holds no drawn cell (the level shifters), "model" from the Python
 model, "RTL" from Icarus and "routed" from the routed calibration logic at the flow's slow and
 fast corners. Rows with samples use fixed-seed mismatch samples and give the worst one. Rows with
-one figure are run at tt alone. All figures are from run CI6 (below).
+one figure are run at tt alone. The figures come from the runs of this circuit listed under Runs
+(below), as no whole sign-off run of it has finished; the decision error, the logic, the routed
+flow and the drawn core's rules are from run CI6, whose RTL, flow, drawn cells and comparator are
+the same, and the decision error was not run again.
 
 | parameter | conditions | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|---|
-| VREF, trimmed and calibrated | tt | 1.188 to 1.212 V | 1.1995 V | | | drawn |
-| VREF, trimmed and calibrated | each corner | 1.176 to 1.224 V | 1.1995 V | 1.1982 V | 1.2001 V | drawn |
-| temperature coefficient after trim | box method, -40 to 125 C | at most 15 ppm/C (stretch 8) | 0.64 | 1.20 | 0.84 | drawn |
-| temperature coefficient after trim | 10 mismatch samples | at most 15 ppm/C | 1.21 to 2.30 | | | drawn |
-| trim codes at an end of their range | 10 mismatch samples | none | 0 | | | drawn |
-| npn collector-emitter voltage | trimmed, -40 to 125 C | at most 0.6 V | 0.456 V | 0.437 V | 0.473 V | drawn |
-| supply current after calibration | VDDA | at most 100 uA at tt | 44.9 uA | 33.1 uA | 63.2 uA | drawn |
-| time to READY and VREF within 0.1 % | from a 1 us VDDA ramp | at most 40 us | 28.71 us | 29.71 us | 29.21 us | drawn |
-| PSRR | 1 kHz, 5 pF | at least 50 dB | 53.2 dB | 52.0 dB | 53.4 dB | drawn |
-| phase margin of the loop | 5 pF | at least 55 deg | 64.9 deg | 70.7 deg | 61.1 deg | drawn |
-| output noise, 0.1 to 10 Hz | .noise estimate | at most 10 uVrms | 7.44 | 6.56 | 8.80 | drawn |
-| VREF after power-up, clock idle | 1 us and 100 us ramps from 0 V | 1.14 to 1.26 V | 1.1997 V | 1.2051 V | 1.1936 V | drawn |
-| highest VREF during power-up | 1 us and 100 us ramps | at most 1.26 V | 1.2117 V | 1.2153 V | 1.2066 V | drawn |
-| highest npn Vce during power-up | 1 us and 100 us ramps | at most 1.4 V | 1.285 V | 1.284 V | 1.141 V | drawn |
+| VREF, trimmed and calibrated | tt | 1.188 to 1.212 V | 1.1994 V | | | drawn |
+| VREF, trimmed and calibrated | each corner | 1.176 to 1.224 V | 1.1994 V | 1.1982 V | 1.1996 V | drawn |
+| temperature coefficient after trim | box method, -40 to 125 C | at most 15 ppm/C (stretch 8) | 0.81 | 1.96 | 1.18 | drawn |
+| temperature coefficient after trim | 10 mismatch samples | at most 15 ppm/C | 1.05 to 2.80 | | | drawn |
+| trim codes at an end of their range | 10 mismatch samples | none | **2 samples, unmet** (K1 = 31, K2 = 0) | | | drawn |
+| npn collector-emitter voltage | trimmed, -40 to 125 C | at most 0.6 V | 0.455 V | 0.446 V | 0.465 V | drawn |
+| supply current after calibration | VDDA | at most 100 uA at tt | 47.0 uA | 35.1 uA | 66.1 uA | drawn |
+| time to READY and VREF within 0.1 % | from a 1 us VDDA ramp | at most 40 us | 28.71 us | 29.71 us | 28.71 us | drawn |
+| PSRR | 1 kHz, 5 pF | at least 50 dB | 59.7 dB | 58.0 dB | 61.2 dB | drawn |
+| PSRR | 1 kHz, 5 pF, VDDA 2.7 V and 125 C | at least 50 dB | 59.1 dB | 57.3 dB | 61.0 dB | drawn |
+| phase margin of the loop | 5 pF | at least 55 deg | 82.2 deg | 87.3 deg | 74.7 deg | drawn |
+| phase margin of the loop | 5 pF, K0 = 0 / K0 = 255 | at least 55 deg | 83.8 / 84.9 deg | 89.4 / 89.0 deg | 75.4 / 78.9 deg | drawn |
+| output noise, 0.1 to 10 Hz | .noise estimate | at most 10 uVrms | 7.48 | 6.56 | 8.95 | drawn |
+| VREF after power-up, clock idle | 1 us and 100 us ramps from 0 V | 1.14 to 1.26 V | 1.1996 V | 1.2046 V | 1.1942 V | drawn |
+| highest VREF during power-up | 1 us and 100 us ramps | at most 1.26 V | 1.2051 V | 1.2097 V | 1.1992 V | drawn |
+| highest npn Vce during power-up | 1 us and 100 us ramps | at most 1.4 V | 1.304 V | 1.303 V | 1.151 V | drawn |
 | amplifier offset before calibration | DAC at mid code, sigma of 20 samples | at most 3 mV | 1.39 mV | | | drawn |
 | offset correction, mid code to code 0 | input-referred | at least 10 mV | 11.10 mV | 11.58 mV | 10.93 mV | drawn |
 | offset correction, mid code to code 63 | input-referred | at least 10 mV | 10.80 mV | 11.28 mV | 10.62 mV | drawn |
-| offset after calibration | worst of 20 samples a corner | at most 0.4 mV | 0.185 mV | 0.330 mV | 0.242 mV | drawn |
-| offset after calibration | 9.5 mV injected near each end of the DAC | at most 0.4 mV | 0.050 mV | 0.165 mV | 0.093 mV | drawn |
-| offset after calibration | clock stopped for 8 us in the last bit | at most 0.4 mV | 0.114 mV | | | drawn |
-| offset after calibration | VDDA ramping to 3.6 V in 100 us, 5 mV injected | at most 0.4 mV | 0.042 mV | | | drawn |
-| comparator decision error | 20 samples, code 32 after a bit at code 0 or 63 | at most 0.3 LSB | **0.328 LSB, unmet** (19 samples) | | | drawn |
+| offset after calibration | worst of 20 samples a corner | at most 0.4 mV | 0.246 mV (18 samples) | 0.280 mV (3 samples) | 0.252 mV (18 samples) | drawn |
+| offset after calibration | 9.5 mV injected near each end of the DAC | at most 0.4 mV | 0.039 mV | 0.169 mV | not run | drawn |
+| offset after calibration | clock stopped for 8 us in the last bit | at most 0.4 mV | 0.115 mV | | | drawn |
+| offset after calibration | VDDA ramping to 3.6 V in 100 us, 5 mV injected | at most 0.4 mV | 0.030 mV | | | drawn |
+| comparator decision error | 20 samples, code 32 after a bit at code 0 or 63 | at most 0.3 LSB | **0.328 LSB, unmet** (19 samples, run CI6) | | | drawn |
 | trim DAC DNL | 20 samples | at most 0.5 LSB | 0.388 LSB | | | drawn |
 | trim DAC non-monotonic steps | 20 samples | none | 0 | | | drawn |
-| PWL cell 1 slope at VREF above its knee | K1 = 0 / K1 = 31 | 10 to 17 / 33 to 48 uV/K | 13.08 / 39.49 | 12.75 / 37.48 | 13.39 / 40.50 | drawn |
-| PWL cell 2 slope at VREF above its knee | K2 = 0 / K2 = 31 | 10 to 17 / 33 to 48 uV/K | 13.22 / 40.05 | 12.82 / 38.01 | 13.63 / 41.13 | drawn |
-| READY while VDDD rises after VDDA | RST_N tied to VDDD | at most 0.1 V | 0.84 uV | | | drawn |
+| PWL cell 1 slope at VREF above its knee | K1 = 0 / K1 = 31 | 10 to 17 / 33 to 48 uV/K | 12.68 / 38.03 | 12.57 / 37.59 | 12.78 / 38.28 | drawn |
+| PWL cell 2 slope at VREF above its knee | K2 = 0 / K2 = 31 | 10 to 17 / 33 to 48 uV/K | 12.82 / 38.65 | 12.65 / 38.24 | 13.00 / 38.90 | drawn |
+| READY while VDDD rises after VDDA | RST_N tied to VDDD | at most 0.1 V | 0.85 uV | | | drawn |
 | loop after VDDD is lost mid-search | 2 us after analog_ok falls | closed, DAC at code 32 | closed, 32 | | | drawn |
 | gated up-shifter output | analog_ok low, input high | at most 0.1 V | 1.6 nV | 6 pV | 1.4 uV | schematic |
-| model against transistors | VREF from -40 to 125 C at the trimmed codes | at most 0.5 mV | 0.090 mV | | | model |
+| model against transistors | VREF from -40 to 125 C at the trimmed codes | at most 0.5 mV | 0.100 mV | | | model |
 | calibration logic testbench | Icarus, 324 calibrations | no failure | 0 | | | RTL |
 | unknown outputs after reset | Icarus | none | 0 | | | RTL |
 | routing violations | stock OpenROAD flow | none | 0 | | | routed |
@@ -169,8 +177,9 @@ one figure are run at tt alone. All figures are from run CI6 (below).
 | farthest N+ area from a substrate tie (LU.b) | drawn core | at most 20 um | 11.24 um | | | drawn |
 | wide-line spacing violations | drawn core | none | 0 | | | drawn |
 
-The comparator's decision error is the one row that is not met. Over the 19 of 20 samples at
-tt that run through, the worst decision lands 0.328 LSB from the amplifier's null (samples 3 and 18), and in sample 11 one
+Two rows miss their limits. The trim codes of two of the 10 mismatch samples end at a range end
+(Trim, above). The comparator's decision error misses its limit: over the 19 of 20 samples at
+tt that ran through in run CI6, the worst decision lands 0.328 LSB from the amplifier's null (samples 3 and 18), and in sample 11 one
 transient of the bench's threshold search stops at its initial operating point, so the row has
 no figure there. The offset after calibration, which this error feeds, holds at every corner.
 Meeting the row needs a comparator with a stored-offset preamplifier in front of the StrongARM,
@@ -194,13 +203,13 @@ after calibration follows the first stage's load. The output noise sums the bloc
 through their gains to VREF. Every parameter comes from block simulations that the model bench
 runs at the same corner, and none is typed in.
 
-At tt the model is within 0.090 mV of the transistor sweep at the trimmed codes from -40 to
-125 C (largest at 5 C, mean 0.052 mV), against a limit of 0.5 mV. Its 0.1 to 10 Hz noise is
-7.09 uVrms, 6.89 uVrms of it from the amplifier, where .noise of the whole circuit gives
-7.44 uVrms. Its curve at the trimmed codes spreads 0.231 mV, the fit that chose the codes
-predicted 0.166 mV, and the transistors give 0.127 mV. The residual offset right after a
+At tt the model is within 0.100 mV of the transistor sweep at the trimmed codes from -40 to
+125 C (largest at -5 C, mean 0.064 mV), against a limit of 0.5 mV. Its 0.1 to 10 Hz noise is
+7.14 uVrms, 6.90 uVrms of it from the amplifier, where .noise of the whole circuit gives
+7.48 uVrms. Its curve at the trimmed codes spreads 0.253 mV, the fit that chose the codes
+predicted 0.159 mV, and the transistors give 0.161 mV. The residual offset right after a
 calibration is at most 0.179 mV over a raw offset of plus or minus 10 mV, and 0.4 mV of offset
-would move VREF by 0.31 mV. All from run CI6 at tt.
+would move VREF by 0.31 mV. All from run build/fresh at tt.
 
 `make dice` runs 1,000 dice of the model. Each die draws an amplifier offset (sigma 1.392 mV, as
 the offset row measured), bit errors of the trim DAC (scaled to the median worst DNL of the 20
@@ -211,15 +220,15 @@ knees and slopes are not drawn.
 
 | calibrated at | TC after trim, worst | TC yield (15 ppm/C) | offset after calibration, worst | yield (0.4 mV) | offset over the sweep after it, worst | yield (0.4 mV) |
 |---|---|---|---|---|---|---|
-| -40 C | 3.49 ppm/C | 100 % | 0.207 mV | 100 % | 0.760 mV | 89.8 % |
-| 27 C | 3.38 ppm/C | 100 % | 0.212 mV | 100 % | 0.467 mV | 99.4 % |
-| 125 C | 3.25 ppm/C | 100 % | 0.217 mV | 100 % | 0.653 mV | 93.2 % |
+| -40 C | 3.51 ppm/C | 100 % | 0.210 mV | 100 % | 0.777 mV | 91.1 % |
+| 27 C | 3.39 ppm/C | 100 % | 0.214 mV | 100 % | 0.483 mV | 99.5 % |
+| 125 C | 3.28 ppm/C | 100 % | 0.221 mV | 100 % | 0.629 mV | 94.0 % |
 
 Right after calibration every die is within 0.22 mV. The model lets the offset drift as a
 threshold step of the first stage's load does in the loop, so as a die's temperature moves away
 from where it was calibrated its offset grows, and a part that powers up cold and runs hot can
-carry up to about 0.76 mV (model, 1,000 dice, seed 20261226,
-from the model parameters and sigmas of run CI6).
+carry up to about 0.78 mV (model, 1,000 dice, seed 20261226, from the model parameters and
+sigmas of run build/fresh and the npn array's own sign-off run).
 
 ![Offset after calibration over the dice](dice_offset.png)
 
@@ -238,8 +247,16 @@ netgen, and their extracted netlists are the ones the drawn figures above simula
 
 | run | what it is |
 |---|---|
-| CI6 | `.ci/run` on a clean clone of commit 2f2aab5: pytest, then `signoff run` on every configuration, ending SIGNOFF OPEN for faitrim (41 of 42 spec items passed, the decision error open, four planted faults caught) and SIGNOFF PASS for npn_array and ota_input. `make dice` and `make plots` were then run in the same clone |
-| build/run_tc_model10 | `signoff sim signoff/faitrim.toml tc --corner tt --samples 10` on the same circuit and trim |
+| CI6 | `.ci/run` on a clean clone of commit 2f2aab5, on the circuit before the gate rail: pytest, then `signoff run` on every configuration, ending SIGNOFF OPEN for faitrim (41 of 42 spec items passed, the decision error open, four planted faults caught) and SIGNOFF PASS for npn_array and ota_input. Its decision error, logic, routed flow and rules figures stand here |
+| build/w_ppl | `signoff sim signoff/faitrim.toml psrr loop pwl`: each row at its corners and settings, PSRR at 2.7 V and 125 C and the loop at K0 = 0 and 255 too |
+| build/w_tc_tt, build/w_tc_sf | `signoff sim signoff/faitrim.toml tc --corner tt` (with its 10 samples) and `--corner slow_cold,fast_hot --samples 0` |
+| build/fresh | `signoff sim signoff/faitrim.toml settle startup noise offset dac shifters model dnl` and the four review benches that have rows. Its startup run at slow_cold with a 1 us ramp stopped in the npn model (the bench has retried such a stop since, build/su_sc), and its settle runs passed their 30-minute time-out beside the other runs (build/settle2) |
+| build/su_sc, build/settle2 | the startup bench at slow_cold and the settle bench at the three corners, again |
+| CI10 | `.ci/run` on a clean clone of commit fc9e310, stopped after 34 minutes; its cal runs of tt samples 1 to 17 and 20 and slow_cold samples 2 and 3 are kept in build/run_ci10_partial |
+| build/cal_sf, build/rel4_sc, build/cmd_cal | `signoff sim signoff/faitrim.toml cal` at fast_hot and slow_cold, stopped with fast_hot samples 1 to 18 finished; the cal deck at slow_cold for samples 1 to 3 and both injections (build/rel4_sc, with build/rel3_sc); and the cal bench at tt with 9.5 mV injected |
+
+Each ran on the circuits of the last commit. The cal runs of run CI10 took a relative tolerance
+of 1e-3 first, which gave the same codes and offsets within 2 nV where both ran (doc/failures.md).
 
 Run CI6's report, table, values, run folders and dice are kept in build/run_ci6 of the working
 copy that made them; build/ is not committed.

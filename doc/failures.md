@@ -363,7 +363,10 @@ the cascode line pc down at 9 V/us and the core's npn turn on from zero current.
 device four times longer sample 6 ran through and sample 8 stopped at 1.617 us instead, so the kick
 stays as it was (runs build/screen). As in the notes below, the stall moves with any change rather
 than going away. The cal bench is therefore a command bench around the same deck, which runs a
-deck that stops with a timestep too small again, and prints how many times it did.
+deck that stops with a timestep too small again, and prints how many times it did. The startup
+deck then stopped the same way at slow_cold with a 1 us ramp, at 1.49 us (run build/fresh), and
+is a command bench with the same retries now; that ramp ran through at a 20 ns step limit (run
+build/su_sc).
 
 **The calibration runs took half of the sign-off run.** The cal bench's 66 whole-circuit runs of
 34 us took 8.5 to 9 minutes each at tt with eight running side by side, over half of the CPU of a
