@@ -62,6 +62,11 @@ codes then correct curvature only.
 | load on VREF | | 5 | | pF |
 | CLK frequency | | 2 | | MHz |
 
+The calibration is shown at 2 MHz only. A latch clock comes every four cycles, and the watchdog
+trips after 2.69 us without one at fast_hot with a 2.7 V supply (latch bench, schematic, run
+build/latch_fh27). A clock slower than about 1.5 MHz can therefore trip the watchdog in every bit,
+and READY then never rises.
+
 The corners of every table below are tt (typical devices, 3.3 V, 27 C), slow_cold (ss, 2.7 V,
 -40 C, worst-case resistors, capacitors and npn) and fast_hot (ff, 3.6 V, 125 C, best-case
 passives and npn), with VDDD at 1.2 V.
@@ -107,6 +112,11 @@ temperature, all from block simulations at the same corner) to the readings, and
 codes with the smallest predicted box spread. Where several codes give the same spread, it takes
 the middle of them. `make trim` runs it at tt and then sweeps the trimmed reference.
 
+The readings are taken at the VDDA at which the part will run. The coefficients below, and those
+of the electrical characteristics, hold for a part used at the VDDA at which it was trimmed. Used
+at another VDDA within 2.7 to 3.6 V, a part has a larger coefficient, because the sensitivity of
+VREF to VDDA changes with temperature.
+
 | corner | K0 | K1 | K2 | VREF untrimmed at 27 C | box spread, swept | box spread, predicted |
 |---|---|---|---|---|---|---|
 | tt | 128 | 20 | 7 | 1.1996 V | 0.161 mV | 0.159 mV |
@@ -139,7 +149,7 @@ the same, and the decision error was not run again.
 |---|---|---|---|---|---|---|
 | VREF, trimmed and calibrated | tt | 1.188 to 1.212 V | 1.1994 V | | | drawn |
 | VREF, trimmed and calibrated | each corner | 1.176 to 1.224 V | 1.1994 V | 1.1982 V | 1.1996 V | drawn |
-| temperature coefficient after trim | box method, -40 to 125 C | at most 15 ppm/C (stretch 8) | 0.81 | 1.96 | 1.18 | drawn |
+| temperature coefficient after trim | box method, -40 to 125 C, used at the VDDA of its trim | at most 15 ppm/C (stretch 8) | 0.81 | 1.96 | 1.18 | drawn |
 | temperature coefficient after trim | 10 mismatch samples | at most 15 ppm/C | 1.05 to 2.80 | | | drawn |
 | trim codes at an end of their range | 10 mismatch samples | none | **2 samples, unmet** (K1 = 31, K2 = 0) | | | drawn |
 | npn collector-emitter voltage | trimmed, -40 to 125 C | at most 0.6 V | 0.455 V | 0.446 V | 0.465 V | drawn |
