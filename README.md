@@ -83,8 +83,8 @@ error, and both are in signoff/pending.
 | amplifier offset before calibration | DAC at mid code, sigma of 20 samples | at most 3 mV | 1.39 mV | | | drawn |
 | offset correction, mid code to code 0 | input-referred | at least 10 mV | 11.10 mV | 11.58 mV | 10.93 mV | drawn |
 | offset correction, mid code to code 63 | input-referred | at least 10 mV | 10.80 mV | 11.28 mV | 10.62 mV | drawn |
-| offset after calibration | worst of 20 samples a corner | at most 0.4 mV | 0.246 mV (18 samples) | 0.280 mV (3 samples) | 0.252 mV (18 samples) | drawn |
-| offset after calibration | 9.5 mV injected near each end of the DAC | at most 0.4 mV | 0.039 mV | 0.169 mV | not run | drawn |
+| offset after calibration | worst of 20 samples a corner | at most 0.4 mV | 0.246 mV | 0.280 mV (3 samples) | 0.252 mV (18 samples) | drawn |
+| offset after calibration | 9.5 mV injected near each end of the DAC | at most 0.4 mV | 0.039 mV | 0.169 mV | 0.094 mV | drawn |
 | offset after calibration | clock stopped for 8 us in the last bit | at most 0.4 mV | 0.115 mV | | | drawn |
 | offset after calibration | VDDA ramping to 3.6 V in 100 us, 5 mV injected | at most 0.4 mV | 0.030 mV | | | drawn |
 | comparator decision error | 20 samples, code 32 after a bit at code 0 or 63 | at most 0.3 LSB | **0.328 LSB, unmet** (19 samples, run CI6) | | | drawn |
@@ -109,7 +109,7 @@ and K2 = 0 in sample 8: with the trim switches on the gate rail K1 sits high in 
 low (doc/failures.md). The comparator's decision error misses its limit: 0.328 LSB in 2 of the 19
 samples at tt that ran through in run CI6, while sample 11 of that bench stops in ngspice, so the
 row has no figure there. The offset after calibration, which that error feeds, holds in each of
-the 39 mismatch samples run on this circuit so far, at most 0.280 mV (doc/design_review.rst, C1,
+the 41 mismatch samples run on this circuit so far, at most 0.280 mV (doc/design_review.rst, C1,
 and doc/failures.md).
 
 ### Supply rejection

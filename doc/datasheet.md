@@ -166,8 +166,8 @@ the same, and the decision error was not run again.
 | amplifier offset before calibration | DAC at mid code, sigma of 20 samples | at most 3 mV | 1.39 mV | | | drawn |
 | offset correction, mid code to code 0 | input-referred | at least 10 mV | 11.10 mV | 11.58 mV | 10.93 mV | drawn |
 | offset correction, mid code to code 63 | input-referred | at least 10 mV | 10.80 mV | 11.28 mV | 10.62 mV | drawn |
-| offset after calibration | worst of 20 samples a corner | at most 0.4 mV | 0.246 mV (18 samples) | 0.280 mV (3 samples) | 0.252 mV (18 samples) | drawn |
-| offset after calibration | 9.5 mV injected near each end of the DAC | at most 0.4 mV | 0.039 mV | 0.169 mV | not run | drawn |
+| offset after calibration | worst of 20 samples a corner | at most 0.4 mV | 0.246 mV | 0.280 mV (3 samples) | 0.252 mV (18 samples) | drawn |
+| offset after calibration | 9.5 mV injected near each end of the DAC | at most 0.4 mV | 0.039 mV | 0.169 mV | 0.094 mV | drawn |
 | offset after calibration | clock stopped for 8 us in the last bit | at most 0.4 mV | 0.115 mV | | | drawn |
 | offset after calibration | VDDA ramping to 3.6 V in 100 us, 5 mV injected | at most 0.4 mV | 0.030 mV | | | drawn |
 | comparator decision error | 20 samples, code 32 after a bit at code 0 or 63 | at most 0.3 LSB | **0.328 LSB, unmet** (19 samples, run CI6) | | | drawn |
@@ -263,7 +263,7 @@ netgen, and their extracted netlists are the ones the drawn figures above simula
 | build/fresh | `signoff sim signoff/faitrim.toml settle startup noise offset dac shifters model dnl` and the four review benches that have rows. Its startup run at slow_cold with a 1 us ramp stopped in the npn model (the bench has retried such a stop since, build/su_sc), and its settle runs passed their 30-minute time-out beside the other runs (build/settle2) |
 | build/su_sc, build/settle2 | the startup bench at slow_cold and the settle bench at the three corners, again |
 | CI10 | `.ci/run` on a clean clone of commit fc9e310, stopped after 34 minutes; its cal runs of tt samples 1 to 17 and 20 and slow_cold samples 2 and 3 are kept in build/run_ci10_partial |
-| build/cal_sf, build/rel4_sc, build/cmd_cal | `signoff sim signoff/faitrim.toml cal` at fast_hot and slow_cold, stopped with fast_hot samples 1 to 18 finished; the cal deck at slow_cold for samples 1 to 3 and both injections (build/rel4_sc, with build/rel3_sc); and the cal bench at tt with 9.5 mV injected |
+| build/cal_sf, build/rel4_sc, build/cmd_cal, build/cal_fh_ends, build/cal_tt_18, build/cal_tt_19 | `signoff sim signoff/faitrim.toml cal` at fast_hot and slow_cold, stopped with fast_hot samples 1 to 18 finished; the cal deck at slow_cold for samples 1 to 3 and both injections (build/rel4_sc, with build/rel3_sc); the cal bench with 9.5 mV injected at tt and at fast_hot; and tt samples 18 and 19, run as the command with their seeds |
 
 Each ran on the circuits of the last commit. The cal runs of run CI10 took a relative tolerance
 of 1e-3 first, which gave the same codes and offsets within 2 nV where both ran (doc/failures.md).
