@@ -12,7 +12,7 @@ import os
 import sys
 
 from . import settle
-from .ngspice import Bench, SimulationError, print_figures, run_through_stalls
+from .ngspice import Bench, at_step_limits, print_figures, run_through_stalls
 
 # the transient's step limit, first and after each stall
 STEPS = ("20n", "10n", "7n")
@@ -21,21 +21,16 @@ FIGURES = ("vos_pre_mv", "vos_signed_mv", "vos_mv", "ready_us", "code", "vref_v"
 
 
 def deck(bench):
-    """The calibration deck with the step limit left as {step}."""
+    """The calibration deck, with the step limit of cal_top.inc."""
     parameter = os.environ.get("SIGNOFF_VOS_INJECT", "0")
-    parts = [settle.include(bench, "fsm.inc"), settle.include(bench, "faitrim.inc"),
-             settle.include(bench, "codes.inc"), f".param vos_inject={parameter}",
-             settle.include(bench, "vos_inject.inc"), settle.include(bench, "cal_top.inc"),
-             settle.include(bench, "cal_measure.inc")]
-    text = "\n".join(parts)
-    if text.count(TRAN) != 1:
-        raise SimulationError(f"cal_top.inc has no single '{TRAN}' line to set the step limit in")
-    return text.replace("{", "{{").replace("}", "}}").replace(TRAN, "tran 5n 34u 0 {step}")
+    return "\n".join([settle.include(bench, "fsm.inc"), settle.include(bench, "faitrim.inc"),
+                      settle.include(bench, "codes.inc"), f".param vos_inject={parameter}",
+                      settle.include(bench, "vos_inject.inc"), settle.include(bench, "cal_top.inc"),
+                      settle.include(bench, "cal_measure.inc")])
 
 
 def run(bench):
-    template = deck(bench)
-    return run_through_stalls(bench, "cal", [template.format(step=step) for step in STEPS])
+    return run_through_stalls(bench, "cal", at_step_limits(deck(bench), TRAN, STEPS))
 
 
 def main():

@@ -56,6 +56,14 @@ class Bench:
         return text, read_values(text)
 
 
+def at_step_limits(text, tran, steps):
+    """The deck once for each step limit, with the last field of its one tran line set to it."""
+    if text.count(tran) != 1:
+        raise SimulationError(f"the deck has no single '{tran}' line to set the step limit in")
+    head = tran.rsplit(" ", 1)[0]
+    return [text.replace(tran, f"{head} {step}") for step in steps]
+
+
 def run_through_stalls(bench, name, decks, minutes=30):
     """Run the decks in turn, each written for a shorter step limit than the one before, until one
     runs through. Only a run that stops with a timestep too small moves on to the next deck.

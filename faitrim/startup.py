@@ -10,7 +10,7 @@ import os
 import sys
 
 from . import settle
-from .ngspice import Bench, SimulationError, print_figures, run_through_stalls
+from .ngspice import Bench, at_step_limits, print_figures, run_through_stalls
 
 # the transient's step limit, first and after each stall
 STEPS = ("50n", "20n", "10n")
@@ -19,20 +19,16 @@ FIGURES = ("vref_v", "ready_max_v", "vref_peak_v", "vce_q1_max_v", "vce_q2_max_v
 
 
 def deck(bench):
-    """The startup deck with the step limit left as @STEP@."""
+    """The startup deck, with the step limit of startup_top.inc."""
     ramp = os.environ.get("SIGNOFF_RAMP", "1u")
-    parts = [settle.include(bench, "fsm.inc"), settle.include(bench, "faitrim.inc"),
-             settle.include(bench, "codes.inc"), f".param ramp={ramp}", settle.include(bench, "startup_top.inc")]
-    text = "\n".join(parts)
-    if text.count(TRAN) != 1:
-        raise SimulationError(f"startup_top.inc has no single '{TRAN}' line to set the step limit in")
-    return text.replace(TRAN, ".tran 20n {ramp+40u} 0 @STEP@")
+    return "\n".join([settle.include(bench, "fsm.inc"), settle.include(bench, "faitrim.inc"),
+                      settle.include(bench, "codes.inc"), f".param ramp={ramp}",
+                      settle.include(bench, "startup_top.inc")])
 
 
 def main():
     bench = Bench()
-    template = deck(bench)
-    values, retries = run_through_stalls(bench, "startup", [template.replace("@STEP@", step) for step in STEPS])
+    values, retries = run_through_stalls(bench, "startup", at_step_limits(deck(bench), TRAN, STEPS))
     print_figures("startup", values, FIGURES, retries, digits=7)
     return 0
 

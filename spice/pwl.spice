@@ -10,20 +10,20 @@ xmpb x vt sb sb sg13_hv_pmos w=20u l=2u       $ matched to xmpa
 * The segments sit at 1.0 to 1.5 V, so with its gate on vg the NMOS of a switch barely conducts
 * and the PMOS, its gate at VSS, carries the current. A 2u/10u switch puts 2.5 to 3.4 kOhm across
 * a shorted LSB segment, a third of it (DC op, tt, 125 and -40 C), so the three low bits are
-* widened with 1/r, as in the K0 string, to 4 to 6 % of r; bits 3 and 4 keep 2u/10u, about 3 and
-* 1.5 % of r.
+* widened with 1/r, as in the K0 string, to 4 to 6 % of r; bits 3 and 4 keep 2u/10u, whose
+* segments are longer still (1.3 % of r on bit 4 at 125 C).
 xrha sa ha0 vss rppd w=0.5u l=197u            $ 100 kOhm fixed part
 xkha0 ha0 ha1 ksb_0 ks_0 vg vss trimres r=9.68k rw=0.5u wn=16u wp=80u  $ LSB, in while ks_0 is low
-xkha1 ha1 ha2 ksb_1 ks_1 vg vss trimres r=19.36k rw=0.5u wn=8u wp=40u
-xkha2 ha2 ha3 ksb_2 ks_2 vg vss trimres r=38.72k rw=0.5u wn=4u wp=20u
-xkha3 ha3 ha4 ksb_3 ks_3 vg vss trimres r=77.44k rw=0.5u wn=2u wp=10u
-xkha4 ha4 itail ksb_4 ks_4 vg vss trimres r=154.88k rw=0.5u wn=2u wp=10u
+xkha1 ha1 ha2 ksb_1 ks_1 vg vss trimres r=19.36k rw=0.5u wn=8u wp=40u  $ half the LSB's switch, 1/r
+xkha2 ha2 ha3 ksb_2 ks_2 vg vss trimres r=38.72k rw=0.5u wn=4u wp=20u  $ a quarter, 1/r
+xkha3 ha3 ha4 ksb_3 ks_3 vg vss trimres r=77.44k rw=0.5u wn=2u wp=10u  $ 2u/10u kept, twice bit 2's r
+xkha4 ha4 itail ksb_4 ks_4 vg vss trimres r=154.88k rw=0.5u wn=2u wp=10u  $ 2u/10u kept, 1.3 % of r at 125 C
 xrhb sb hb0 vss rppd w=0.5u l=197u            $ 100 kOhm fixed part
 xkhb0 hb0 hb1 ksb_0 ks_0 vg vss trimres r=9.68k rw=0.5u wn=16u wp=80u  $ LSB, in while ks_0 is low
-xkhb1 hb1 hb2 ksb_1 ks_1 vg vss trimres r=19.36k rw=0.5u wn=8u wp=40u
-xkhb2 hb2 hb3 ksb_2 ks_2 vg vss trimres r=38.72k rw=0.5u wn=4u wp=20u
-xkhb3 hb3 hb4 ksb_3 ks_3 vg vss trimres r=77.44k rw=0.5u wn=2u wp=10u
-xkhb4 hb4 itail ksb_4 ks_4 vg vss trimres r=154.88k rw=0.5u wn=2u wp=10u
+xkhb1 hb1 hb2 ksb_1 ks_1 vg vss trimres r=19.36k rw=0.5u wn=8u wp=40u  $ half the LSB's switch, 1/r
+xkhb2 hb2 hb3 ksb_2 ks_2 vg vss trimres r=38.72k rw=0.5u wn=4u wp=20u  $ a quarter, 1/r
+xkhb3 hb3 hb4 ksb_3 ks_3 vg vss trimres r=77.44k rw=0.5u wn=2u wp=10u  $ 2u/10u kept, twice bit 2's r
+xkhb4 hb4 itail ksb_4 ks_4 vg vss trimres r=154.88k rw=0.5u wn=2u wp=10u  $ 2u/10u kept, 1.3 % of r at 125 C
 
 * rectifier, the excess of the vt branch over the A branch leaves x through xmn3
 xmn1 da da vss vss sg13_hv_nmos w=8u l=4u     $ A branch, 2 uA

@@ -2,7 +2,7 @@
 
 import pytest
 
-from faitrim.ngspice import SimulationError, run_through_stalls
+from faitrim.ngspice import SimulationError, at_step_limits, run_through_stalls
 
 
 class FakeBench:
@@ -45,3 +45,10 @@ def test_stall_at_every_step_limit_fails(tmp_path):
     with pytest.raises(SimulationError):
         run_through_stalls(bench, "startup", ["deck 50n", "deck 20n"])
     assert len(bench.ran) == 2
+
+
+def test_step_limits_set_the_tran_line():
+    decks = at_step_limits("a\ntran 5n 34u 0 10n\nb", "tran 5n 34u 0 10n", ("20n", "7n"))
+    assert decks == ["a\ntran 5n 34u 0 20n\nb", "a\ntran 5n 34u 0 7n\nb"]
+    with pytest.raises(SimulationError):
+        at_step_limits("a\nb", "tran 5n 34u 0 10n", ("20n",))
