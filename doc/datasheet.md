@@ -141,9 +141,8 @@ wire loads, "schematic" from a bench that holds no drawn cell (the level shifter
 model, "RTL" from Icarus and "routed" from the routed calibration logic at the flow's slow and
 fast corners. Rows with samples use fixed-seed mismatch samples and give the worst one. Rows with
 one figure are run at tt alone. The figures come from the runs of this circuit listed under Runs
-(below), as no whole sign-off run of it has finished; the decision error, the logic, the routed
-flow and the drawn core's rules are from run CI6, whose RTL, flow, drawn cells and comparator are
-the same, and the decision error was not run again.
+(below), as no whole sign-off run of it has finished; the logic, the routed flow and the drawn
+core's rules are from run CI6, whose RTL, flow and drawn cells are the same.
 
 | parameter | conditions | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|---|
@@ -170,7 +169,7 @@ the same, and the decision error was not run again.
 | offset after calibration | 9.5 mV injected near each end of the DAC | at most 0.4 mV | 0.039 mV | 0.169 mV | 0.094 mV | drawn |
 | offset after calibration | clock stopped for 8 us in the last bit | at most 0.4 mV | 0.115 mV | | | drawn |
 | offset after calibration | VDDA ramping to 3.6 V in 100 us, 5 mV injected | at most 0.4 mV | 0.030 mV | | | drawn |
-| comparator decision error | 20 samples, code 32 after a bit at code 0 or 63 | at most 0.3 LSB | **0.328 LSB, unmet** (19 samples, run CI6) | | | drawn |
+| comparator decision error | 20 samples, code 32 after a bit at code 0 or 63 | at most 0.3 LSB | 0.234 LSB | | | drawn |
 | trim DAC DNL | 20 samples | at most 0.5 LSB | 0.388 LSB | | | drawn |
 | trim DAC non-monotonic steps | 20 samples | none | 0 | | | drawn |
 | PWL cell 1 slope at VREF above its knee | K1 = 0 / K1 = 31 | 10 to 17 / 33 to 48 uV/K | 12.68 / 38.03 | 12.57 / 37.59 | 12.78 / 38.28 | drawn |
@@ -187,13 +186,9 @@ the same, and the decision error was not run again.
 | farthest N+ area from a substrate tie (LU.b) | drawn core | at most 20 um | 11.24 um | | | drawn |
 | wide-line spacing violations | drawn core | none | 0 | | | drawn |
 
-Two rows miss their limits. The trim codes of two of the 10 mismatch samples end at a range end
-(Trim, above). The comparator's decision error misses its limit: over the 19 of 20 samples at
-tt that ran through in run CI6, the worst decision lands 0.328 LSB from the amplifier's null (samples 3 and 18), and in sample 11 one
-transient of the bench's threshold search stops at its initial operating point, so the row has
-no figure there. The offset after calibration, which this error feeds, holds at every corner.
-Meeting the row needs a comparator with a stored-offset preamplifier in front of the StrongARM,
-since larger latch inputs and followers made a decision depend on the bit before it.
+One row misses its limit: the trim codes of two of the 10 mismatch samples end at a range end
+(Trim, above). The comparator's decision error meets its limit on this circuit, at most
+0.234 LSB over the 20 samples at tt (run build/dec_now), where run CI6 had given 0.328 LSB.
 
 ![Trimmed VREF against temperature](vref_temperature.png)
 
@@ -261,6 +256,7 @@ netgen, and their extracted netlists are the ones the drawn figures above simula
 | build/w_ppl | `signoff sim signoff/faitrim.toml psrr loop pwl`: each row at its corners and settings, PSRR at 2.7 V and 125 C and the loop at K0 = 0 and 255 too |
 | build/w_tc_tt, build/w_tc_sf | `signoff sim signoff/faitrim.toml tc --corner tt` (with its 10 samples) and `--corner slow_cold,fast_hot --samples 0` |
 | build/fresh | `signoff sim signoff/faitrim.toml settle startup noise offset dac shifters model dnl` and the four review benches that have rows. Its startup run at slow_cold with a 1 us ramp stopped in the npn model (the bench has retried such a stop since, build/su_sc), and its settle runs passed their 30-minute time-out beside the other runs (build/settle2) |
+| build/dec_now | `signoff sim signoff/faitrim.toml decision`, its 20 samples at tt |
 | build/su_sc, build/settle2 | the startup bench at slow_cold and the settle bench at the three corners, again |
 | CI10 | `.ci/run` on a clean clone of commit fc9e310, stopped after 34 minutes; its cal runs of tt samples 1 to 17 and 20 and slow_cold samples 2 and 3 are kept in build/run_ci10_partial |
 | build/cal_sf, build/rel4_sc, build/cmd_cal, build/cal_fh_ends, build/cal_tt_18, build/cal_tt_19 | `signoff sim signoff/faitrim.toml cal` at fast_hot and slow_cold, stopped with fast_hot samples 1 to 18 finished; the cal deck at slow_cold for samples 1 to 3 and both injections (build/rel4_sc, with build/rel3_sc); the cal bench with 9.5 mV injected at tt and at fast_hot; and tt samples 18 and 19, run as the command with their seeds |
