@@ -2,20 +2,21 @@
 calibration.
 
 The deck is benches/inc/cal_top.inc and cal_measure.inc around the IP, as the review decks have
-it, with the offset injection of vos_inject.inc. A run that stops in the npn model with a timestep
-too small is run again with a shorter step limit: at slow_cold the power-up stopped in one or two
-of 20 mismatch samples, 0.5 us after the ramp, where the bias loop's start-up kick turns the core
-on, and the sample that stopped moved with the step limit and with the kick's size.
+it, with the offset injection of vos_inject.inc. The first run integrates with the trapezoidal
+rule (ngspice.TRAPEZOIDAL). A run that stops in the npn model with a timestep too small is run
+again under gear, and then with shorter step limits: at slow_cold the power-up stopped in one or
+two of 20 mismatch samples under gear, 0.5 us after the ramp, where the bias loop's start-up kick
+turns the core on, and the sample that stopped moved with the step limit and with the kick's size.
 """
 
 import os
 import sys
 
 from . import settle
-from .ngspice import Bench, at_step_limits, print_figures, run_through_stalls
+from .ngspice import TRAPEZOIDAL, Bench, ahead_of_tran, at_step_limits, print_figures, run_through_stalls
 
-# the transient's step limit, first and after each stall
-STEPS = ("20n", "10n", "7n")
+# the transient's step limit, first (trapezoidal) and after each stall (gear)
+STEPS = ("20n", "20n", "10n", "7n")
 TRAN = "tran 5n 34u 0 10n"
 FIGURES = ("vos_pre_mv", "vos_signed_mv", "vos_mv", "ready_us", "code", "vref_v")
 
@@ -29,8 +30,15 @@ def deck(bench):
                       settle.include(bench, "cal_measure.inc")])
 
 
+def decks(bench):
+    """The deck once for each try, the first with the trapezoidal rule."""
+    tries = at_step_limits(deck(bench), TRAN, STEPS)
+    first = TRAN.rsplit(" ", 1)[0] + " " + STEPS[0]
+    return [ahead_of_tran(tries[0], first, TRAPEZOIDAL), *tries[1:]]
+
+
 def run(bench):
-    return run_through_stalls(bench, "cal", at_step_limits(deck(bench), TRAN, STEPS))
+    return run_through_stalls(bench, "cal", decks(bench))
 
 
 def main():

@@ -9,11 +9,12 @@ import numpy as np
 
 from . import decks, tc
 from .measure import MeasureError, read_table, settle_time
-from .ngspice import Bench, SimulationError
+from .ngspice import TRAPEZOIDAL, Bench, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 STOP = 45e-6
-STEPS = ("20n", "10n")
+# each run's control lines ahead of its transient, and its step limit
+TRIES = ((TRAPEZOIDAL, "20n"), ((), "20n"), ((), "10n"))
 
 
 def include(bench, name):
@@ -58,15 +59,16 @@ def transient(bench, codes):
         "xdut vdda vddd 0 vref clk rst_n ready " + " ".join(decks.CODE_PINS) + " faitrim",
         "cload vref 0 5p",
     ])
-    # A stall in the npn model is run once more with a shorter step limit.
-    for attempt, step in enumerate(STEPS):
-        control = [".control", "save v(vref) v(ready) i(vdda)", f"tran 5n {STOP} 0 {step}",
+    # The first run is trapezoidal; a stall in the npn model is run again under gear, and then with
+    # a shorter step limit.
+    for attempt, (integration, step) in enumerate(TRIES):
+        control = [".control", "save v(vref) v(ready) i(vdda)", *integration, f"tran 5n {STOP} 0 {step}",
                    "linearize v(vref) v(ready) i(vdda)", "wrdata settle.txt v(vref) v(ready) i(vdda)", ".endc"]
         try:
             bench.run(f"settle_{attempt}", "\n".join([circuit, *control]), minutes=25)
             break
         except SimulationError as error:
-            if "timestep too small" not in str(error).lower() or attempt + 1 == len(STEPS):
+            if "timestep too small" not in str(error).lower() or attempt + 1 == len(TRIES):
                 raise
     time, (vref, ready, current) = read_table(bench.folder / "settle.txt", 3)
     return time, vref, ready, -current, vddd

@@ -1,8 +1,10 @@
-"""run_through_stalls: a run that stops with a timestep too small moves on to the next deck."""
+"""run_through_stalls: a run that stops with a timestep too small moves on to the next deck, and
+the calibration bench's decks for it."""
 
 import pytest
 
-from faitrim.ngspice import SimulationError, at_step_limits, run_through_stalls
+from faitrim import cal
+from faitrim.ngspice import TRAPEZOIDAL, Bench, SimulationError, ahead_of_tran, at_step_limits, run_through_stalls
 
 
 class FakeBench:
@@ -52,3 +54,24 @@ def test_step_limits_set_the_tran_line():
     assert decks == ["a\ntran 5n 34u 0 20n\nb", "a\ntran 5n 34u 0 7n\nb"]
     with pytest.raises(SimulationError):
         at_step_limits("a\nb", "tran 5n 34u 0 10n", ("20n",))
+
+
+def test_lines_ahead_of_the_tran_line():
+    assert ahead_of_tran("a\ntran 5n 34u 0 20n\nb", "tran 5n 34u 0 20n", ("option method=trap",)) == \
+        "a\noption method=trap\ntran 5n 34u 0 20n\nb"
+    with pytest.raises(SimulationError):
+        ahead_of_tran("a\nb", "tran 5n 34u 0 20n", ("option method=trap",))
+
+
+def test_only_the_first_calibration_run_is_trapezoidal(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VOS_INJECT", "9.5m")
+    bench = Bench(folder=tmp_path, header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice")
+    runs = cal.decks(bench)
+    assert [deck.count("option method=trap") for deck in runs] == [1, 0, 0, 0]
+    assert [deck.count("set xtrtol=14") for deck in runs] == [1, 0, 0, 0]
+    assert [next(line for line in deck.splitlines() if line.startswith("tran ")) for deck in runs] == \
+        ["tran 5n 34u 0 20n", "tran 5n 34u 0 20n", "tran 5n 34u 0 10n", "tran 5n 34u 0 7n"]
+    # the trapezoidal lines stand just before the transient
+    lines = runs[0].splitlines()
+    at = lines.index("tran 5n 34u 0 20n")
+    assert lines[at - 2:at] == list(TRAPEZOIDAL)
