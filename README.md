@@ -51,13 +51,11 @@ run vddd_loss at tt).
 ## Results
 
 doc/datasheet.md gives the pins, the power-up and calibration sequence, the trim, the model and
-its dice, and the plots. The table below is the datasheet's. Its figures come from bench runs of
-this circuit (`signoff sim`, listed in the datasheet's Runs section) at the corners of the
-specification: tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, worst-case passives and npn) and
-fast_hot (ff, 3.6 V, 125 C, best-case passives and npn). No whole sign-off run of this circuit has
-finished yet: the two clean-clone runs were stopped while their calibration runs went on (runs
-CI9 and CI10). The logic, the routed flow and the drawn core's rules are from
-the whole run CI6, whose RTL, flow, drawn cells and comparator are the same. "Drawn" means
+its dice, and the plots. The table below is the datasheet's. Its figures come from run CI11,
+`.ci/run` on a clean clone of commit b0ea9e7 (pytest, then `signoff run` on every
+configuration), at the corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, 2.7 V,
+-40 C, worst-case passives and npn) and fast_hot (ff, 3.6 V, 125 C, best-case passives and npn).
+"Drawn" means
 npn_array and ota_input simulated from their extracted layouts and every other cell from its
 schematic. One row misses its limit, the trim codes of two mismatch samples, and it is in
 signoff/pending.
@@ -83,7 +81,7 @@ signoff/pending.
 | amplifier offset before calibration | DAC at mid code, sigma of 20 samples | at most 3 mV | 1.39 mV | | | drawn |
 | offset correction, mid code to code 0 | input-referred | at least 10 mV | 11.10 mV | 11.58 mV | 10.93 mV | drawn |
 | offset correction, mid code to code 63 | input-referred | at least 10 mV | 10.80 mV | 11.28 mV | 10.62 mV | drawn |
-| offset after calibration | worst of 20 samples a corner | at most 0.4 mV | 0.246 mV | 0.280 mV (3 samples) | 0.252 mV (18 samples) | drawn |
+| offset after calibration | worst of 20 samples a corner | at most 0.4 mV | 0.246 mV | 0.280 mV | 0.252 mV | drawn |
 | offset after calibration | 9.5 mV injected near each end of the DAC | at most 0.4 mV | 0.039 mV | 0.169 mV | 0.094 mV | drawn |
 | offset after calibration | clock stopped for 8 us in the last bit | at most 0.4 mV | 0.115 mV | | | drawn |
 | offset after calibration | VDDA ramping to 3.6 V in 100 us, 5 mV injected | at most 0.4 mV | 0.030 mV | | | drawn |
@@ -106,9 +104,9 @@ signoff/pending.
 
 The trim codes of two of the 10 mismatch samples at tt end at a range end, K1 = 31 in sample 10
 and K2 = 0 in sample 8: with the trim switches on the gate rail K1 sits high in its range and K2
-low (doc/failures.md). The comparator's decision error meets its limit on this circuit: at most 0.234 LSB over the 20
-samples at tt (run build/dec_now). The offset after calibration, which that error feeds, holds in each of
-the 41 mismatch samples run on this circuit so far, at most 0.280 mV (doc/design_review.rst, C1,
+low (doc/failures.md). The comparator's decision error meets its limit on this circuit: at most
+0.234 LSB over the 20 samples at tt. The offset after calibration, which that error feeds, holds in
+each of the 60 mismatch samples, at most 0.280 mV (slow_cold sample 2; doc/design_review.rst, C1,
 and doc/failures.md).
 
 ### Supply rejection
@@ -175,9 +173,10 @@ clock cases of the design review at tt (doc/design_review.rst), and `make flow` 
 calibration logic through the OpenROAD flow into build/flow. After a sign-off run, `make dice`
 runs 1,000 dice of the Python model with the mismatch that the transistor runs measured
 (build/dice), and `make plots` draws the datasheet's plots from the runs and the dice. `.ci/run` installs what the tests
-need and calls `make test`. Most of a whole sign-off run is the 66 whole-circuit calibration
-runs, about 5.5 minutes of CPU each at tt alone; run CI9 finished 21 of them and the three tc
-corners in its first 33 minutes on 8 cores.
+need and calls `make test`. On this machine's 8 cores run CI11 took 58.5 minutes: 20 s of
+pytest, 52 minutes of faitrim's spec runs, 5.6 minutes of its planted faults and 15 s for
+npn_array and ota_input. About half of its CPU is the 66 whole-circuit calibration runs, about
+3 minutes each beside the others.
 
 ## Files
 

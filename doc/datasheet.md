@@ -140,9 +140,8 @@ simulated from their extracted layouts and every other block from its schematic 
 wire loads, "schematic" from a bench that holds no drawn cell (the level shifters), "model" from the Python
 model, "RTL" from Icarus and "routed" from the routed calibration logic at the flow's slow and
 fast corners. Rows with samples use fixed-seed mismatch samples and give the worst one. Rows with
-one figure are run at tt alone. The figures come from the runs of this circuit listed under Runs
-(below), as no whole sign-off run of it has finished; the logic, the routed flow and the drawn
-core's rules are from run CI6, whose RTL, flow and drawn cells are the same.
+one figure are run at tt alone. The figures come from run CI11 (Runs, below), the whole sign-off
+run of this circuit on a clean clone.
 
 | parameter | conditions | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|---|
@@ -165,7 +164,7 @@ core's rules are from run CI6, whose RTL, flow and drawn cells are the same.
 | amplifier offset before calibration | DAC at mid code, sigma of 20 samples | at most 3 mV | 1.39 mV | | | drawn |
 | offset correction, mid code to code 0 | input-referred | at least 10 mV | 11.10 mV | 11.58 mV | 10.93 mV | drawn |
 | offset correction, mid code to code 63 | input-referred | at least 10 mV | 10.80 mV | 11.28 mV | 10.62 mV | drawn |
-| offset after calibration | worst of 20 samples a corner | at most 0.4 mV | 0.246 mV | 0.280 mV (3 samples) | 0.252 mV (18 samples) | drawn |
+| offset after calibration | worst of 20 samples a corner | at most 0.4 mV | 0.246 mV | 0.280 mV | 0.252 mV | drawn |
 | offset after calibration | 9.5 mV injected near each end of the DAC | at most 0.4 mV | 0.039 mV | 0.169 mV | 0.094 mV | drawn |
 | offset after calibration | clock stopped for 8 us in the last bit | at most 0.4 mV | 0.115 mV | | | drawn |
 | offset after calibration | VDDA ramping to 3.6 V in 100 us, 5 mV injected | at most 0.4 mV | 0.030 mV | | | drawn |
@@ -188,7 +187,7 @@ core's rules are from run CI6, whose RTL, flow and drawn cells are the same.
 
 One row misses its limit: the trim codes of two of the 10 mismatch samples end at a range end
 (Trim, above). The comparator's decision error meets its limit on this circuit, at most
-0.234 LSB over the 20 samples at tt (run build/dec_now), where run CI6 had given 0.328 LSB.
+0.234 LSB over the 20 samples at tt (run CI11, as in run build/dec_now).
 
 ![Trimmed VREF against temperature](vref_temperature.png)
 
@@ -252,7 +251,7 @@ netgen, and their extracted netlists are the ones the drawn figures above simula
 
 | run | what it is |
 |---|---|
-| CI6 | `.ci/run` on a clean clone of commit 2f2aab5, on the circuit before the gate rail: pytest, then `signoff run` on every configuration, ending SIGNOFF OPEN for faitrim (41 of 42 spec items passed, the decision error open, four planted faults caught) and SIGNOFF PASS for npn_array and ota_input. Its decision error, logic, routed flow and rules figures stand here |
+| CI11 | `.ci/run` on a clean clone of commit b0ea9e7: pytest, then `signoff run` on every configuration, ending SIGNOFF OPEN for faitrim (43 of 44 spec items passed, trim_codes_inside open, four planted faults caught) and SIGNOFF PASS for npn_array and ota_input, in 58.5 minutes on 8 cores. Its report, table and values are kept in build/run_ci11 |
 | build/w_ppl | `signoff sim signoff/faitrim.toml psrr loop pwl`: each row at its corners and settings, PSRR at 2.7 V and 125 C and the loop at K0 = 0 and 255 too |
 | build/w_tc_tt, build/w_tc_sf | `signoff sim signoff/faitrim.toml tc --corner tt` (with its 10 samples) and `--corner slow_cold,fast_hot --samples 0` |
 | build/fresh | `signoff sim signoff/faitrim.toml settle startup noise offset dac shifters model dnl` and the four review benches that have rows. Its startup run at slow_cold with a 1 us ramp stopped in the npn model (the bench has retried such a stop since, build/su_sc), and its settle runs passed their 30-minute time-out beside the other runs (build/settle2) |
@@ -261,8 +260,8 @@ netgen, and their extracted netlists are the ones the drawn figures above simula
 | CI10 | `.ci/run` on a clean clone of commit fc9e310, stopped after 34 minutes; its cal runs of tt samples 1 to 17 and 20 and slow_cold samples 2 and 3 are kept in build/run_ci10_partial |
 | build/cal_sf, build/rel4_sc, build/cmd_cal, build/cal_fh_ends, build/cal_tt_18, build/cal_tt_19 | `signoff sim signoff/faitrim.toml cal` at fast_hot and slow_cold, stopped with fast_hot samples 1 to 18 finished; the cal deck at slow_cold for samples 1 to 3 and both injections (build/rel4_sc, with build/rel3_sc); the cal bench with 9.5 mV injected at tt and at fast_hot; and tt samples 18 and 19, run as the command with their seeds |
 
-Each ran on the circuits of the last commit. The cal runs of run CI10 took a relative tolerance
-of 1e-3 first, which gave the same codes and offsets within 2 nV where both ran (doc/failures.md).
+Each ran on the circuits of the last commit. The cal runs of run CI10 took a
+relative tolerance of 1e-3 first, which gave the same codes and offsets within 2 nV where both ran,
+and those before run CI11 integrated with gear alone (doc/failures.md).
 
-Run CI6's report, table, values, run folders and dice are kept in build/run_ci6 of the working
-copy that made them; build/ is not committed.
+build/ is not committed.

@@ -385,6 +385,39 @@ so the bench runs at 1e-4 with a 20 ns step limit, and a run that stops again wi
 0.026465 mV at 1e-3 and 0.279754 and 0.026463 mV at 1e-4, with the same codes (runs
 build/rel3_sc and build/rel4_sc).
 
+**The sign-off ran past two hours.** The CI run of the commits before this note did not end
+within its two hours. Each ngspice run's CPU time, read at tt with no mismatch (run build/survey,
+17 minutes on eight cores, times in its ngspice_times.txt): a calibration run took 186 s alone and
+240 s beside six others, and its 66 runs were still half of the sign-off's CPU; next came the tc
+bench (13 runs of about 4 minutes), the pwl bench (6.4 minutes a corner, and again under a
+planted fault), the decision bench (20 samples of 1.5 minutes) and the settle bench (8 minutes a
+corner). The calibration run at tt with 9.5 mV injected had 9134 time points and 47534 Newton
+iterations, 84 % of its time in the models and three quarters of it in PSP; its points go to the
+clock's edges (about 40 an edge, 160 a microsecond while the logic waits) and to the latch's
+decisions (about 500 more a bit). Tried on that run (runs build/prof): the trapezoidal rule with
+XSPICE's trtol at 14 took 31358 iterations, trtol 14 alone 39326 and 20 35533, each with the same
+code and an offset after calibration within 4 nV; a 50 or 100 ns step limit fewer points but
+about as many iterations; gear's maxord 3 changed nothing; trtol 30 stopped at 1.4 us; a start
+from the DC operating point at full supply found no operating point. itl4 = 30 and clock edges of
+1 or 20 ns changed nothing, chgtol 1e-12 gave a wrong code (1.77 mV after calibration) and 1e-13
+stopped at 1.4 us (those four runs were not kept). The cal and settle benches now run the
+trapezoidal rule at trtol 14 first, and a run that stops with a timestep too small runs again
+under gear at trtol 7, then at 10 and 7 ns. At slow_cold 8 of 20 first runs stopped in the
+power-up and ran through under gear, one of them at 7 ns, and the largest offset is 0.279755 mV
+against 0.279754 mV under gear (run build/cal_sc_trap); the settle figures are the same at the
+three corners (run build/settle_trap, where fast_hot ran again under gear). Run CI11, `.ci/run` on
+a clean clone with this change, then took 58.5 minutes on 8 cores (52 of them in faitrim's spec
+runs), and 15 of its 66 first calibration runs stopped, two of them at 16.7 and 18.2 us.
+
+**Two operating points of the pwl bench, 30 uV apart.** The pwl bench with temperature as the inner
+sweep and vsel at 0, 1 and 2 took an eighth of its CPU, but read VREF up to 34 uV lower than the
+bench's own order (vsel inside temperature, in steps of 0.25) from a temperature between 60 and
+110 C upward, which differs between the three settings and the two codes, with the same readings
+below it (run build/pwl_order, tt): slope2_max was 39.41 against 38.65 uV/K. Both are DC solutions
+of the same circuit, so some part of it seems to have two states 30 uV apart in VREF above 60 C.
+Not explained yet, and the bench keeps its order; vsel in steps of 1 inside temperature ran gmin
+stepping again and again and had not ended after 9 minutes beside other runs (run build/pwl3).
+
 **The decision bench stops at tt sample 11.** In the whole sign-off runs of the four-cycle
 comparator (build/run_ci5 and build/run_ci6), one transient of the decision bench's threshold
 search at tt sample 11 fails its initial operating point (timestep too small at node iota, after
