@@ -80,8 +80,9 @@ def ahead_of_tran(text, tran, lines):
 
 
 def run_through_stalls(bench, name, decks, minutes=30):
-    """Run the decks in turn, each written for a shorter step limit than the one before, until one
-    runs through. Only a run that stops with a timestep too small moves on to the next deck.
+    """Run the decks in turn, each written for another integration rule or a shorter step limit
+    than the one before, until one runs through. Only a run that stops with a timestep too small
+    moves on to the next deck.
 
     Returns the values of the run that went through and how many runs before it stopped.
     """
