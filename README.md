@@ -175,7 +175,8 @@ runs 1,000 dice of the Python model with the mismatch that the transistor runs m
 (build/dice), and `make plots` draws the datasheet's plots from the runs and the dice. `.ci/run` installs what the tests
 need and calls `make test`. On this machine's 8 cores run CI11 took 58.5 minutes: 20 s of
 pytest, 52 minutes of faitrim's spec runs, 5.6 minutes of its planted faults and 15 s for
-npn_array and ota_input. About half of its CPU is the 66 whole-circuit calibration runs, about
+npn_array and ota_input. Run CI12, on commit 6d2334a with the same circuits, took 59.2 minutes
+and gave the same values. About half of its CPU is the 66 whole-circuit calibration runs, about
 3 minutes each beside the others.
 
 ## Files

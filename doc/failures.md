@@ -407,7 +407,9 @@ power-up and ran through under gear, one of them at 7 ns, and the largest offset
 against 0.279754 mV under gear (run build/cal_sc_trap); the settle figures are the same at the
 three corners (run build/settle_trap, where fast_hot ran again under gear). Run CI11, `.ci/run` on
 a clean clone with this change, then took 58.5 minutes on 8 cores (52 of them in faitrim's spec
-runs), and 15 of its 66 first calibration runs stopped, two of them at 16.7 and 18.2 us.
+runs), and 15 of its 66 first calibration runs stopped, two of them at 16.7 and 18.2 us. Run
+CI12, with the project's rows reordered so that their longest runs start first, took 59.2 minutes
+(spec runs 3161 s against 3122 s), so the order gained nothing measurable.
 
 **Two operating points of the pwl bench, 30 uV apart.** The pwl bench with temperature as the inner
 sweep and vsel at 0, 1 and 2 took an eighth of its CPU, but read VREF up to 34 uV lower than the
