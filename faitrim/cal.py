@@ -32,9 +32,9 @@ def deck(bench):
 
 def decks(bench):
     """The deck once for each try, the first with the trapezoidal rule."""
-    tries = at_step_limits(deck(bench), TRAN, STEPS)
-    first = TRAN.rsplit(" ", 1)[0] + " " + STEPS[0]
-    return [ahead_of_tran(tries[0], first, TRAPEZOIDAL), *tries[1:]]
+    text = deck(bench)
+    first = at_step_limits(ahead_of_tran(text, TRAN, TRAPEZOIDAL), TRAN, STEPS[:1])
+    return first + at_step_limits(text, TRAN, STEPS[1:])
 
 
 def run(bench):

@@ -20,8 +20,8 @@ FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w
 # Control lines for a whole-circuit transient's first run: the trapezoidal rule, with XSPICE's
 # trtol at 14 in place of the 7 of the start-up lines. A calibration run at tt with 9.5 mV
 # injected took 31358 Newton iterations under them against 47534 under gear, with the same code
-# and an offset after calibration 4 nV apart. A run that stops with a timestep too small runs again
-# under the configuration's gear and trtol.
+# and an offset after calibration 4 nV apart (runs build/prof). A run that stops with a timestep
+# too small runs again under the configuration's gear and trtol.
 TRAPEZOIDAL = ("option method=trap", "set xtrtol=14")
 
 

@@ -9,7 +9,7 @@ import numpy as np
 
 from . import decks, tc
 from .measure import MeasureError, read_table, settle_time
-from .ngspice import TRAPEZOIDAL, Bench, SimulationError
+from .ngspice import TRAPEZOIDAL, Bench, run_through_stalls
 
 ROOT = Path(__file__).resolve().parent.parent
 STOP = 45e-6
@@ -61,15 +61,13 @@ def transient(bench, codes):
     ])
     # The first run is trapezoidal; a stall in the npn model is run again under gear, and then with
     # a shorter step limit.
-    for attempt, (integration, step) in enumerate(TRIES):
+    tries = []
+    for integration, step in TRIES:
         control = [".control", "save v(vref) v(ready) i(vdda)", *integration, f"tran 5n {STOP} 0 {step}",
                    "linearize v(vref) v(ready) i(vdda)", "wrdata settle.txt v(vref) v(ready) i(vdda)", ".endc"]
-        try:
-            bench.run(f"settle_{attempt}", "\n".join([circuit, *control]), minutes=25)
-            break
-        except SimulationError as error:
-            if "timestep too small" not in str(error).lower() or attempt + 1 == len(TRIES):
-                raise
+        tries.append("\n".join([circuit, *control]))
+    (bench.folder / "settle.txt").unlink(missing_ok=True)
+    run_through_stalls(bench, "settle", tries, minutes=25)
     time, (vref, ready, current) = read_table(bench.folder / "settle.txt", 3)
     return time, vref, ready, -current, vddd
 
