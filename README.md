@@ -175,8 +175,11 @@ runs 1,000 dice of the Python model with the mismatch that the transistor runs m
 (build/dice), and `make plots` draws the datasheet's plots from the runs and the dice. `.ci/run` installs what the tests
 need and calls `make test`. On this machine's 8 cores run CI11 took 58.5 minutes: 20 s of
 pytest, 52 minutes of faitrim's spec runs, 5.6 minutes of its planted faults and 15 s for
-npn_array and ota_input. Run CI12, on commit 6d2334a with the same circuits, took 59.2 minutes
-and gave the same values. About half of its CPU is the 66 whole-circuit calibration runs, about
+npn_array and ota_input. With the project's rows reordered so that the pwl and tc mismatch rows
+came first, runs CI12 and CI13 took 59.2 and 63.9 minutes with the same values: the longest single
+run, review_ramp_clock, then started 48 minutes in and ended the spec runs. The rows are back in
+CI11's order, where the review rows come first among the project's rows; the commit with that order
+(the circuits and benches of CI13) has not had a whole run of its own. About half of its CPU is the 66 whole-circuit calibration runs, about
 3 minutes each beside the others.
 
 ## Files

@@ -253,6 +253,7 @@ netgen, and their extracted netlists are the ones the drawn figures above simula
 |---|---|
 | CI11 | `.ci/run` on a clean clone of commit b0ea9e7: pytest, then `signoff run` on every configuration, ending SIGNOFF OPEN for faitrim (43 of 44 spec items passed, trim_codes_inside open, four planted faults caught) and SIGNOFF PASS for npn_array and ota_input, in 58.5 minutes on 8 cores. Its report, table and values are kept in build/run_ci11 |
 | CI12 | `.ci/run` on a clean clone of commit 6d2334a, the same circuits with the project's rows reordered: the same verdicts and every value the same as CI11's, in 59.2 minutes. Kept in build/run_ci12 |
+| CI13 | `.ci/run` on a clean clone of commit a7b2d19, rows in CI12's order: the same verdicts and values, in 63.9 minutes. Kept in build/run_ci13 |
 | build/w_ppl | `signoff sim signoff/faitrim.toml psrr loop pwl`: each row at its corners and settings, PSRR at 2.7 V and 125 C and the loop at K0 = 0 and 255 too |
 | build/w_tc_tt, build/w_tc_sf | `signoff sim signoff/faitrim.toml tc --corner tt` (with its 10 samples) and `--corner slow_cold,fast_hot --samples 0` |
 | build/fresh | `signoff sim signoff/faitrim.toml settle startup noise offset dac shifters model dnl` and the four review benches that have rows. Its startup run at slow_cold with a 1 us ramp stopped in the npn model (the bench has retried such a stop since, build/su_sc), and its settle runs passed their 30-minute time-out beside the other runs (build/settle2) |

@@ -408,8 +408,10 @@ against 0.279754 mV under gear (run build/cal_sc_trap); the settle figures are t
 three corners (run build/settle_trap, where fast_hot ran again under gear). Run CI11, `.ci/run` on
 a clean clone with this change, then took 58.5 minutes on 8 cores (52 of them in faitrim's spec
 runs), and 15 of its 66 first calibration runs stopped, two of them at 16.7 and 18.2 us. Run
-CI12, with the project's rows reordered so that their longest runs start first, took 59.2 minutes
-(spec runs 3161 s against 3122 s), so the order gained nothing measurable.
+CI12, with the project's rows reordered so that the pwl and tc mismatch rows start first, took
+59.2 minutes (spec runs 3161 s against 3122 s), and run CI13 in the same order 63.9 minutes (3438 s):
+the review run ramp_clock, about 10 minutes long, then started 48 minutes in, behind the tc samples,
+and ran last alone. The rows are back in CI11's order, where the review rows come first.
 
 **Two operating points of the pwl bench, 30 uV apart.** The pwl bench with temperature as the inner
 sweep and vsel at 0, 1 and 2 took an eighth of its CPU, but read VREF up to 34 uV lower than the
