@@ -179,7 +179,7 @@ npn_array and ota_input. With the project's rows reordered so that the pwl and t
 came first, runs CI12 and CI13 took 59.2 and 63.9 minutes with the same values: the longest single
 run, review_ramp_clock, then started 48 minutes in and ended the spec runs. The rows are back in
 CI11's order, where the review rows come first among the project's rows; the commit with that order
-(the circuits and benches of CI13) has not had a whole run of its own. About half of its CPU is the 66 whole-circuit calibration runs, about
+(the circuits and benches of CI13) has not had a whole run of its own. About half of run CI11's CPU is the 66 whole-circuit calibration runs, about
 3 minutes each beside the others.
 
 ## Files
