@@ -18,7 +18,7 @@ CORE_CURRENT = 5e-6
 # Levels of the core's nodes at 27 C, PTAT, for the first reading of the resistors. The K0
 # switches' resistance moves with their source level, and the rppd has a voltage coefficient
 # against its body, so the resistors are read once more at the levels that the first pass gives.
-FIRST_LEVELS = {"e2": 0.405, "e": 0.35, "a": 0.29, "vref": 1.2, "load_drop": 0.6}
+FIRST_LEVELS = {"e2": 0.405, "e": 0.35, "a": 0.29, "vref": 1.2, "load_drop": 0.6, "string": 9.5e-6}
 PWL_SWEEP = (-0.06, 0.16, 0.004)
 # threshold shift on each mirror load of the amplifier, opposite signs
 LOAD_STEP = 2e-3
@@ -185,9 +185,12 @@ def resistor_deck(levels, temps=TEMPS):
     lines.append(placed(tokens["xr3"], {"e2": "r3_top", "e": "r3_bottom", "vss": "0"}))
     lines += ["vr3top r3_top 0 dc 0.4", "vr3bottom r3_bottom 0 dc 0.35"]
     lines += bias_lines()
+    # The K0 string carries the core's current, as in the loop. Between two held voltages the
+    # switches' nodes moved with every segment, and adding the bits' steps left R4 at code 127
+    # 19 Ohm, 0.4 code, above its direct reading (tt, -40 C).
     for bit in range(design.BITS[0]):
         lines += k0_switch_lines(tokens, bit, {"e": "k0_top", "a": "k0_bottom", "vss": "0"})
-    lines += ["vk0top k0_top 0 dc 0.35", "vk0bottom k0_bottom 0 dc 0.29"]
+    lines += ["ik0top 0 k0_top dc 9.5u", "vk0bottom k0_bottom 0 dc 0.29"]
     lines.append(placed(tokens["xr5"], {"a": "r5_top", "vss": "0"}))
     lines.append("vr5top r5_top 0 dc 0.29")
     for name in ("xrd1", "xrd2", "xrd3", "xrd4"):
@@ -199,7 +202,7 @@ def resistor_deck(levels, temps=TEMPS):
         e2, e, a = level["e2"], level["e"], level["a"]
         drop = level["load_drop"]
         lines += [temperature_lines(temp), f"alter vr3top dc = {e2:.6f}", f"alter vr3bottom dc = {e:.6f}",
-                  f"alter vk0top dc = {e:.6f}", f"alter vk0bottom dc = {a:.6f}", f"alter vr5top dc = {a:.6f}",
+                  f"alter ik0top dc = {level['string']:.6e}", f"alter vk0bottom dc = {a:.6f}", f"alter vr5top dc = {a:.6f}",
                   f"alter vdividertop dc = {level['vref']:.6f}", f"alter vloadbottom dc = {supply() - drop:.6f}", "op"]
         readings = {
             "r3": f"({e2:.6f} - {e:.6f}) / -i(vr3top)",
@@ -209,13 +212,13 @@ def resistor_deck(levels, temps=TEMPS):
             "rd3": "(v(vt2) - v(vt1)) / -i(vdividertop)",
             "rd4": "v(vt1) / -i(vdividertop)",
             "rl": f"{drop:.6f} / i(vloadbottom)",
-            "r4_zero": f"({e:.6f} - {a:.6f}) / -i(vk0top)",
+            "r4_zero": f"(v(k0_top) - {a:.6f}) / {level['string']:.6e}",
         }
         for name, expression in readings.items():
             lines += reading(f"res_{name}_{index}", expression)
         for bit in range(design.BITS[0]):
             lines += switch_lines(f"k0_{bit}", True)
-            lines += ["op", *reading(f"res_r4_bit{bit}_{index}", f"({e:.6f} - {a:.6f}) / -i(vk0top)")]
+            lines += ["op", *reading(f"res_r4_bit{bit}_{index}", f"(v(k0_top) - {a:.6f}) / {level['string']:.6e}")]
             lines += switch_lines(f"k0_{bit}", False)
     lines.append(".endc")
     return "\n".join(lines)
@@ -296,6 +299,7 @@ def core_levels(parameters, temps=TEMPS):
             "vref": float(state["vref"][0]),
             "load_drop": float((state["collector"] * model.quadratic(block, parameters["rl"], temp))[0]),
             "divider": float(sum(model.quadratic(block, parameters[name], temp)[0] for name in ("rd1", "rd2", "rd3", "rd4"))),
+            "string": float(state["string"][0]),
         })
     return levels
 
@@ -304,8 +308,8 @@ def pwl_deck(levels, temps=TEMPS):
     """Both cells, biased by the bias block, node A held, threshold swept below and above it."""
     lines = bias_lines(used=("ipwl1", "ipwl2"))
     lines += [
-        "xpwl1 vdda 0 vg pc a1 vt1 ipwl1 k_0 k_1 k_2 k_3 k_4 kb_0 kb_1 kb_2 kb_3 kb_4 pwl",
-        "xpwl2 vdda 0 vg pc a2 vt2 ipwl2 k_0 k_1 k_2 k_3 k_4 kb_0 kb_1 kb_2 kb_3 kb_4 pwl",
+        "xpwl1 vdda 0 vg pc a1 vt1 ipwl1 k_0 k_1 k_2 k_3 k_4 kb_0 kb_1 kb_2 kb_3 kb_4 pwl rfix=70.5k rlsb=9.68k",
+        "xpwl2 vdda 0 vg pc a2 vt2 ipwl2 k_0 k_1 k_2 k_3 k_4 kb_0 kb_1 kb_2 kb_3 kb_4 pwl rfix=122.3k rlsb=12.24k",
         "va1 a1 0 dc 0.29",
         "va2 a2 0 dc 0.29",
         "vexcess excess 0 dc 0",

@@ -65,10 +65,11 @@ def quadratic(temps, values, temp):
 
 
 def log_quadratic(temps, values, temp):
-    """As quadratic(), on the logarithm, for the base currents that grow about exponentially."""
+    """As quadratic(), on the logarithm, for the base currents that grow about exponentially and
+    for other values that must stay positive."""
     values = finite("values", values)
     if np.any(values <= 0):
-        raise ModelError("a base current is not positive")
+        raise ModelError("a value carried on its logarithm is not positive")
     return np.exp(quadratic(temps, np.log(values), temp))
 
 
@@ -145,9 +146,13 @@ def pwl_current(excess, slope, knee, width):
     return slope * width * np.logaddexp(0.0, (np.asarray(excess) - knee) / width)
 
 
-def pwl_table(temps, table, temp, code):
-    """One parameter of a cell for each code (any shape) at each temperature (last axis)."""
-    at_temp = quadratic(temps, table, temp)
+def pwl_table(temps, table, temp, code, positive=False):
+    """One parameter of a cell for each code (any shape) at each temperature (last axis).
+
+    A positive parameter is carried on its logarithm. Knee widths of 0.05, 2 and 10 mV at -40, 45
+    and 125 C would otherwise pass through zero near -20 C, where the cell's current turns round.
+    """
+    at_temp = log_quadratic(temps, table, temp) if positive else quadratic(temps, table, temp)
     code = np.asarray(code)
     if np.any(code < 0) or np.any(code >= at_temp.shape[0]):
         raise ModelError(f"a PWL code lies outside 0 to {at_temp.shape[0] - 1}")
@@ -193,7 +198,7 @@ def core(temp, codes, parameters, offset=None, cells=(True, True)):
     for cell in range(2):
         slopes.append(pwl_table(temps, p["pwl_slope"][cell], temp, cell_codes[cell]) if cells[cell] else 0.0)
         knees.append(pwl_table(temps, p["pwl_knee"][cell], temp, cell_codes[cell]) if cells[cell] else 0.0)
-        widths.append(pwl_table(temps, p["pwl_width"][cell], temp, cell_codes[cell]) if cells[cell] else 1.0)
+        widths.append(pwl_table(temps, p["pwl_width"][cell], temp, cell_codes[cell], positive=True) if cells[cell] else 1.0)
     none = np.zeros(np.broadcast_shapes(np.shape(r4), np.shape(slopes[0]), np.shape(slopes[1])))
     pwl = none
     for _ in range(PASSES):

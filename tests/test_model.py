@@ -97,6 +97,29 @@ def test_quadratic_is_exact_for_a_parabola_and_log_quadratic_for_an_exponential(
         model.log_quadratic(TEMPS, [1e-9, -1e-9, 2e-9], 50.0)
 
 
+def test_knee_widths_stay_positive_between_the_block_temperatures():
+    # a sharp knee at -40 C and softer ones above: the plain quadratic dips below zero near -20 C
+    widths = [[0.05e-3], [2e-3], [10e-3]]
+    assert model.quadratic(TEMPS, widths, -20.0)[0, 0] < 0
+    carried = model.pwl_table(TEMPS, widths, np.array([-40.0, -20.0, 45.0, 125.0]), 0, positive=True)
+    assert carried[0] == pytest.approx(0.05e-3, rel=1e-9) and carried[3] == pytest.approx(10e-3, rel=1e-9)
+    assert 0.05e-3 < carried[1] < 2e-3
+    with pytest.raises(ModelError):
+        model.pwl_table(TEMPS, [[0.0], [2e-3], [10e-3]], 0.0, 0, positive=True)
+
+
+def test_resistor_deck_drives_the_k0_string_with_the_string_current(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    levels = [{"e2": 0.32, "e": 0.28, "a": 0.23, "vref": 1.2, "load_drop": 0.6, "string": 7.4e-6},
+              {"e2": 0.41, "e": 0.35, "a": 0.29, "vref": 1.2, "load_drop": 0.6, "string": 9.9e-6}]
+    deck = blocks.resistor_deck(levels, temps=(-40.0, 27.0))
+    assert "alter ik0top dc = 7.400000e-06" in deck and "alter ik0top dc = 9.900000e-06" in deck
+    assert "vk0top" not in deck
+    assert "let res_r4_zero_1 = (v(k0_top) - 0.290000) / 9.900000e-06" in deck
+    assert "let res_r4_bit7_0 = (v(k0_top) - 0.230000) / 7.400000e-06" in deck
+
+
 def test_k0_resistance_adds_the_steps_of_its_set_bits():
     steps = np.array([10.0 * 2 ** bit for bit in range(8)])
     assert model.k0_resistance(0, 400.0, steps) == pytest.approx(400.0)

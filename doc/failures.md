@@ -291,9 +291,43 @@ build/dc_tc_all). Three attempts:
 3. The second divider tap raised by 10.5 mV, so that the second knee moves from 70 to 80 C and
    K2 would need a steeper slope. It went the other way: at tt K2 fell to 6 and K1 rose to 22, and
    slow_cold kept K2 = 1 (run build/k_tc_tt, samples 1 to 5, and build/k_tc_sf). The tap is back.
-The widened switches stay, since they keep the codes' weights binary. trim_codes_inside stays in
-signoff/pending: K1 sits high in its range and K2 low (20 and 7 at tt, 16 and 1 at slow_cold), and
-code ranges centred on what the dice need are the knee move of the third compensation segment.
+4. The rectifier mirror of the PWL cells (xmn1, xmn2) at 32u/16u in place of 8u/4u. The knee
+   sits where the threshold branch overtakes the copy of the node-A branch, so the mirror's
+   mismatch moves it by its current error over the degenerated pair's transconductance of about
+   3 uS. Over 64 instances of the cell at tt, code 16 and 45 C, the knee's sigma is 11.6 mV at
+   8u/4u, 5.0 mV at 16u/8u and 2.5 mV at 32u/16u, and a pair four times larger changes nothing
+   (run build/knee). A knee sigma of 11 mV is about 11 K of knee temperature, and it, not the
+   ranges, spread the codes. At 32u/16u the tc bench chose worse codes, though: tt took K0 = 127
+   and gave 2.88 ppm/C, sample 6 took K2 = 0 and sample 7 K1 = 0 (run build/tc10_r1_runs). The
+   next two notes give the two faults of the model that this showed.
+
+With the rectifier at 16u/8u and both faults of the model mended, K2 still ended at 0 in samples 8
+and 9, where the spread that the fit predicts falls by 4 to 12 uV from K2 = 1 to K2 = 0, and K1
+reached 29 in sample 10 (run build/tc10_r3_runs). The ranges were then centred: cell 1 has a
+70.5 kOhm fixed part in place of 100 kOhm, and cell 2 a 122.3 kOhm fixed part with 12.24 kOhm
+steps, so cell 2's slopes are lower at every code. The PWL slopes then hold with 0.29 uV/K to
+spare at cell 2's code 0 (slow_cold) and 0.84 uV/K at cell 1's code 31 (fast_hot), and over the
+10 samples K1 lands between 14 and 26 and K2 between 3 and 16 (runs build/signoff pwl and
+build/tc10_r4_runs). The widened switches stay, since they keep the codes' weights binary.
+
+**Knee widths through zero.** With the sharper knees of the 32u/16u rectifier the block readings
+gave knee widths of 0.05 to 1.6 mV at -40 C against about 2 mV at 45 C, and the quadratic through
+the three block temperatures went below zero between them. There the model's cell turned its
+current round, and at sample 6 the fit predicted VREF 0.54 mV above its mean at -40 C and 0.52 mV
+below it at -25 C (run build/tc10_r1_runs). The widths are now carried on their logarithm, and
+the same readings then predict a spread of 0.85 mV against 0.98 mV swept.
+
+**The K0 string read between two held voltages.** The resistor deck held the K0 string between
+the emitter node's and node A's levels and added the steps of single bits. Held that way, each
+segment moves the voltage at the other switches, so at code 127 the sum came to 6270.8 Ohm
+against 6251.4 Ohm read directly, 0.4 of a code (tt, -40 C, run build/r4_string). With the
+16u/8u rectifier the trim at tt chose K0 = 127, one step across the MSB, and the sweep gave
+0.60 mV against 0.17 mV predicted (3.04 ppm/C), and the model bench missed model_agreement with
+0.74 mV (runs build/tc10_r2_runs and build/model_r2_runs). The deck now drives the string with
+the core's string current, as the loop does, and the sum is then 2.7 Ohm off at code 127 and at
+most 13 Ohm off at code 255. The trim at tt then chooses K0 = 128 and gives 0.81 ppm/C, slow_cold
+0.87 ppm/C and fast_hot 0.72 ppm/C, and model_agreement is 0.100 mV (runs build/tc10_r3_runs,
+build/tc3_r3_runs and build/model_r3_runs).
 
 ## Calibration logic and shifters
 
