@@ -36,7 +36,7 @@ xflat_diode iflat_load iflat_load 0 0 sg13_hv_nmos w=20u l=8u ng=10
 * ipwl1 and ipwl2: the curvature cells at mid code, node A and the taps at their 27 C values
 vpwl1 ipwl1 ipwl1_load 0
 vpwl2 ipwl2 ipwl2_load 0
-xpwl1 vdda 0 vg pc node_a tap1 ipwl1_load lo lo lo lo gh gh gh gh gh lo pwl rfix=70.5k rlsb=9.68k
+xpwl1 vdda 0 vg pc node_a tap1 ipwl1_load lo lo lo lo gh gh gh gh gh lo pwl rfix=75k rlsb=9.68k
 xpwl2 vdda 0 vg pc node_a tap2 ipwl2_load lo lo lo lo gh gh gh gh gh lo pwl rfix=122.3k rlsb=12.24k
 vnode_a node_a 0 0.30
 vtap1 tap1 0 0.28

@@ -11,7 +11,7 @@ pwl: slope added at VREF by each PWL cell, at the lowest and highest K code, wit
 
 xbias vdda 0 vddd icore iota iflat ipwl1 ipwl2 ilatch analog_ok bias_ok vg pc bias
 xcore vdda 0 vg vref vb a vt1 vt2 cp cn icore lo lo lo lo lo lo lo lo gh gh gh gh gh gh gh gh lo bgcore
-xpwl1 vdda 0 vg pc a vt1pin ipwl1 ks ks ks ks ks ksb ksb ksb ksb ksb pwl rfix=70.5k rlsb=9.68k
+xpwl1 vdda 0 vg pc a vt1pin ipwl1 ks ks ks ks ks ksb ksb ksb ksb ksb pwl rfix=75k rlsb=9.68k
 xpwl2 vdda 0 vg pc a vt2pin ipwl2 ks ks ks ks ks ksb ksb ksb ksb ksb pwl rfix=122.3k rlsb=12.24k
 xota vdda 0 cp cn vref y x m iota iflat lo hi lo lo lo lo lo hi lo hi hi hi hi hi lo hi ota
 xwa a 0 cparasitic c=30f

@@ -308,7 +308,7 @@ def pwl_deck(levels, temps=TEMPS):
     """Both cells, biased by the bias block, node A held, threshold swept below and above it."""
     lines = bias_lines(used=("ipwl1", "ipwl2"))
     lines += [
-        "xpwl1 vdda 0 vg pc a1 vt1 ipwl1 k_0 k_1 k_2 k_3 k_4 kb_0 kb_1 kb_2 kb_3 kb_4 pwl rfix=70.5k rlsb=9.68k",
+        "xpwl1 vdda 0 vg pc a1 vt1 ipwl1 k_0 k_1 k_2 k_3 k_4 kb_0 kb_1 kb_2 kb_3 kb_4 pwl rfix=75k rlsb=9.68k",
         "xpwl2 vdda 0 vg pc a2 vt2 ipwl2 k_0 k_1 k_2 k_3 k_4 kb_0 kb_1 kb_2 kb_3 kb_4 pwl rfix=122.3k rlsb=12.24k",
         "va1 a1 0 dc 0.29",
         "va2 a2 0 dc 0.29",

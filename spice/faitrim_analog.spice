@@ -13,7 +13,7 @@ xcore vdda vss vg vsense vb a vt1 vt2 cp cn icore bias_okb
 + k0a_0 k0a_1 k0a_2 k0a_3 k0a_4 k0a_5 k0a_6 k0a_7 k0ab_0 k0ab_1 k0ab_2 k0ab_3 k0ab_4 k0ab_5 k0ab_6 k0ab_7 bgcore
 
 * curvature cells
-xpwl1 vdda vss vg pc a vt1 ipwl1 k1a_0 k1a_1 k1a_2 k1a_3 k1a_4 k1ab_0 k1ab_1 k1ab_2 k1ab_3 k1ab_4 pwl rfix=70.5k rlsb=9.68k
+xpwl1 vdda vss vg pc a vt1 ipwl1 k1a_0 k1a_1 k1a_2 k1a_3 k1a_4 k1ab_0 k1ab_1 k1ab_2 k1ab_3 k1ab_4 pwl rfix=75k rlsb=9.68k
 xpwl2 vdda vss vg pc a vt2 ipwl2 k2a_0 k2a_1 k2a_2 k2a_3 k2a_4 k2ab_0 k2ab_1 k2ab_2 k2ab_3 k2ab_4 pwl rfix=122.3k rlsb=12.24k
 
 * error amplifier

@@ -1,5 +1,5 @@
 * Piecewise-linear cell: degenerated PMOS pair, rectifier and PMOS output mirror into node A
-.subckt pwl vdda vss vg pc a vt itail ks_0 ks_1 ks_2 ks_3 ks_4 ksb_0 ksb_1 ksb_2 ksb_3 ksb_4 rfix=70.5k rlsb=9.68k
+.subckt pwl vdda vss vg pc a vt itail ks_0 ks_1 ks_2 ks_3 ks_4 ksb_0 ksb_1 ksb_2 ksb_3 ksb_4 rfix=75k rlsb=9.68k
 
 * pair, node A against the threshold vt
 xmpa da a sa sa sg13_hv_pmos w=20u l=2u       $ 2 uA a side, weak inversion, own well
@@ -7,7 +7,7 @@ xmpb x vt sb sb sg13_hv_pmos w=20u l=2u       $ matched to xmpa
 
 * degeneration, rfix plus up to 31 steps of rlsb a side
 * Each instance sets rfix and rlsb so that its code range sits on what the dice need: cell 1 runs
-* from 70.5 to 370.6 kOhm in 9.68k steps and cell 2, which needs the gentler slopes, from 122.3 to
+* from 75 to 375.1 kOhm in 9.68k steps and cell 2, which needs the gentler slopes, from 122.3 to
 * 501.7 kOhm in 12.24k steps. Segments are in while their bit is low, so a higher code gives a
 * steeper slope.
 * The segments sit at 1.0 to 1.5 V, so with its gate on vg the NMOS of a switch barely conducts

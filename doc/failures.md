@@ -303,12 +303,19 @@ build/dc_tc_all). Three attempts:
 
 With the rectifier at 16u/8u and both faults of the model mended, K2 still ended at 0 in samples 8
 and 9, where the spread that the fit predicts falls by 4 to 12 uV from K2 = 1 to K2 = 0, and K1
-reached 29 in sample 10 (run build/tc10_r3_runs). The ranges were then centred: cell 1 has a
-70.5 kOhm fixed part in place of 100 kOhm, and cell 2 a 122.3 kOhm fixed part with 12.24 kOhm
-steps, so cell 2's slopes are lower at every code. The PWL slopes then hold with 0.29 uV/K to
-spare at cell 2's code 0 (slow_cold) and 0.84 uV/K at cell 1's code 31 (fast_hot), and over the
-10 samples K1 lands between 14 and 26 and K2 between 3 and 16 (runs build/signoff pwl and
-build/tc10_r4_runs). The widened switches stay, since they keep the codes' weights binary.
+reached 29 in sample 10 (run build/tc10_r3_runs). The ranges were then centred: cell 2 has a
+122.3 kOhm fixed part with 12.24 kOhm steps, so its slopes are lower at every code, and cell 1 a
+fixed part of 75 kOhm in place of 100 kOhm. A first 70.5 kOhm put cell 1's slope at code 31 at
+48.10 uV/K with ff transistors and worst-case passives, over its 48 uV/K limit (crossing run
+build/crossings_pwl/passives). With 75 kOhm the PWL slopes hold with 0.29 uV/K to spare at cell
+2's code 0 (slow_cold), 0.50 uV/K at cell 2's code 31 (ss with best-case passives) and 1.64 uV/K
+at cell 1's code 31 (ff with worst-case passives; runs build/signoff pwl and
+build/crossings_pwl5). Over the 10 samples K1 lands between 15 and 27 and K2 between 1 and 14
+(run build/tc10_r5_runs). K2 stays in the lower half of its range, since the dice need cell 2's
+gentlest slopes and its code 0 sits within 0.3 uV/K of the lower limit. In samples 8 and 9, which
+take K2 = 2 and 1, the spread that the fit predicts changes by under 4 uV over K2 = 0 to 8 and by
+11 uV over K2 = 0 to 14, so K2 there follows small differences of the fit.
+The widened switches stay, since they keep the codes' weights binary.
 
 **Knee widths through zero.** With the sharper knees of the 32u/16u rectifier the block readings
 gave knee widths of 0.05 to 1.6 mV at -40 C against about 2 mV at 45 C, and the quadratic through
