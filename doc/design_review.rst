@@ -41,7 +41,7 @@ run that now covers it. A second reading of the plan later added the cases S1 to
      - A PTAT correction of a flat threshold offset drifts as Vos (T/Tcal - 1) away from the
        calibration temperature. A 4 mV die moved VREF by about 1.9 mV over the range.
      - The flat correction of R3. The offset reaches VREF as about 0.71 Vos.
-     - Model run over calibrated dice, not built yet (listed in signoff/pending).
+     - `make dice`, the model over 1,000 calibrated dice (datasheet, Model).
    * - R5
      - high
      - With VREF at 0 V both collectors carry nothing and the loop has a stable zero-current
@@ -244,8 +244,9 @@ sign-off run; its figures are quoted only where that capacitor cannot move them.
        stopped in ngspice at 0.52 us with a timestep too small (drawn core, `signoff sim
        signoff/faitrim.toml cal --samples 20`, run build/run_cal4q). With a 10 ns step limit
        that sample runs through, and the 60 runs give 0.185, 0.330 and 0.242 mV, so
-       offset_cal is met (run build/run_cal4r). decision_error gives 0.328 LSB at tt, 2 of 20
-       samples over 0.3 LSB, and stays in signoff/pending (run build/run_dec5).
+       offset_cal is met (run build/run_cal4r). decision_error then gave 0.328 LSB at tt, 2 of 20
+       samples over 0.3 LSB (run build/run_dec5), and with the comparator as it is now it gives
+       at most 0.234 LSB (run CI14).
    * - C2
      - No bench read more than codes 0, 32 and 63 of the trim DAC. The M-2M ladder of 1u/10u
        units was estimated at 0.3 to 0.4 LSB sigma of DNL at mid code.

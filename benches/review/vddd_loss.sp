@@ -15,7 +15,9 @@ rclk clk_src clk 1k
 save v(vref) v(vdda) v(vddd) v(xdut.cal) v(xdut.xanalog.analog_ok) v(xdut.xanalog.cala) v(xdut.xanalog.calg)
 + v(xdut.xanalog.da_0) v(xdut.xanalog.da_1) v(xdut.xanalog.da_2) v(xdut.xanalog.da_3)
 + v(xdut.xanalog.da_4) v(xdut.xanalog.da_5)
-tran 5n 30u 0 20n
+* 10 ns step limit: at 20 ns the transient stopped with a timestep too small at 12.4 us, on the
+* bias block's node of1 while VDDD falls (run CI14)
+tran 5n 30u 0 10n
 let half = 0.5*vecmax(v(vdda))
 let points = length(time)
 

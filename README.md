@@ -51,32 +51,35 @@ run vddd_loss at tt).
 ## Results
 
 doc/datasheet.md gives the pins, the power-up and calibration sequence, the trim, the model and
-its dice, and the plots. The table below is the datasheet's. Its figures come from run CI11,
-`.ci/run` on a clean clone of commit b0ea9e7 (pytest, then `signoff run` on every
+its dice, and the plots. The table below is the datasheet's. Its figures come from run CI14,
+`.ci/run` on a clean clone of commit 3763d2f (pytest, then `signoff run` on every
 configuration), at the corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, 2.7 V,
 -40 C, worst-case passives and npn) and fast_hot (ff, 3.6 V, 125 C, best-case passives and npn).
-"Drawn" means
-npn_array and ota_input simulated from their extracted layouts and every other cell from its
-schematic. One row misses its limit, the trim codes of two mismatch samples, and it is in
-signoff/pending.
+"Drawn" means npn_array and ota_input simulated from their extracted layouts and every other cell
+from its schematic. In that run 42 of faitrim's 44 spec items met their limits and the four
+planted faults were caught, but its verdict was SIGNOFF FAIL: the review deck vddd_loss stopped
+with a timestep too small at 12.4 us, so rows vddd_loss_loop and vddd_loss_code gave no figure.
+The next commit gives that deck a 10 ns step limit, and the deck then runs through with the loop
+closed on code 32 (review run build/vl10, `signoff sim signoff/faitrim.toml review_vddd_loss
+--corner tt`); those two figures below come from it. The whole CI has not run on that commit.
 
 | parameter | conditions | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|---|
 | VREF, trimmed and calibrated | tt | 1.188 to 1.212 V | 1.1994 V | | | drawn |
-| VREF, trimmed and calibrated | each corner | 1.176 to 1.224 V | 1.1994 V | 1.1982 V | 1.1996 V | drawn |
-| temperature coefficient after trim | box method, -40 to 125 C, used at the VDDA of its trim | at most 15 ppm/C (stretch 8) | 0.81 | 1.96 | 1.18 | drawn |
-| temperature coefficient after trim | 10 mismatch samples | at most 15 ppm/C | 1.05 to 2.80 | | | drawn |
-| trim codes at an end of their range | 10 mismatch samples | none | **2 samples, unmet** (K1 = 31, K2 = 0) | | | drawn |
+| VREF, trimmed and calibrated | each corner | 1.176 to 1.224 V | 1.1994 V | 1.1986 V | 1.2002 V | drawn |
+| temperature coefficient after trim | box method, -40 to 125 C, used at the VDDA of its trim | at most 15 ppm/C (stretch 8) | 0.81 | 0.88 | 0.72 | drawn |
+| temperature coefficient after trim | 10 mismatch samples | at most 15 ppm/C | 0.95 to 1.85 | | | drawn |
+| trim codes at an end of their range | 10 mismatch samples | none | 0 | | | drawn |
 | npn collector-emitter voltage | trimmed, -40 to 125 C | at most 0.6 V | 0.455 V | 0.446 V | 0.465 V | drawn |
 | supply current after calibration | VDDA | at most 100 uA at tt | 47.0 uA | 35.1 uA | 66.1 uA | drawn |
 | time to READY and VREF within 0.1 % | from a 1 us VDDA ramp | at most 40 us | 28.71 us | 29.71 us | 28.71 us | drawn |
 | PSRR | 1 kHz, 5 pF | at least 50 dB | 59.7 dB | 58.0 dB | 61.2 dB | drawn |
 | PSRR | 1 kHz, 5 pF, VDDA 2.7 V and 125 C | at least 50 dB | 59.1 dB | 57.3 dB | 61.0 dB | drawn |
 | phase margin of the loop | 5 pF | at least 55 deg | 82.2 deg | 87.3 deg | 74.7 deg | drawn |
-| phase margin of the loop | 5 pF, K0 = 0 / K0 = 255 | at least 55 deg | 83.8 / 84.9 deg | 89.4 / 89.0 deg | 75.4 / 78.9 deg | drawn |
-| output noise, 0.1 to 10 Hz | .noise estimate | at most 10 uVrms | 7.48 | 6.56 | 8.95 | drawn |
-| VREF after power-up, clock idle | 1 us and 100 us ramps from 0 V | 1.14 to 1.26 V | 1.1996 V | 1.2046 V | 1.1942 V | drawn |
-| highest VREF during power-up | 1 us and 100 us ramps | at most 1.26 V | 1.2051 V | 1.2097 V | 1.1992 V | drawn |
+| phase margin of the loop | 5 pF, K0 = 0 / K0 = 255 | at least 55 deg | 83.9 / 84.9 deg | 89.5 / 89.0 deg | 75.4 / 78.8 deg | drawn |
+| output noise, 0.1 to 10 Hz | .noise estimate | at most 10 uVrms | 7.42 | 6.56 | 8.80 | drawn |
+| VREF after power-up, clock idle | 1 us and 100 us ramps from 0 V | 1.14 to 1.26 V | 1.1996 V | 1.2046 V | 1.1940 V | drawn |
+| highest VREF during power-up | 1 us and 100 us ramps | at most 1.26 V | 1.2051 V | 1.2097 V | 1.1991 V | drawn |
 | highest npn Vce during power-up | 1 us and 100 us ramps | at most 1.4 V | 1.304 V | 1.303 V | 1.151 V | drawn |
 | amplifier offset before calibration | DAC at mid code, sigma of 20 samples | at most 3 mV | 1.39 mV | | | drawn |
 | offset correction, mid code to code 0 | input-referred | at least 10 mV | 11.10 mV | 11.58 mV | 10.93 mV | drawn |
@@ -88,10 +91,10 @@ signoff/pending.
 | comparator decision error | 20 samples, code 32 after a bit at code 0 or 63 | at most 0.3 LSB | 0.234 LSB | | | drawn |
 | trim DAC DNL | 20 samples | at most 0.5 LSB | 0.388 LSB | | | drawn |
 | trim DAC non-monotonic steps | 20 samples | none | 0 | | | drawn |
-| PWL cell 1 slope at VREF above its knee | K1 = 0 / K1 = 31 | 10 to 17 / 33 to 48 uV/K | 12.68 / 38.03 | 12.57 / 37.59 | 12.78 / 38.28 | drawn |
-| PWL cell 2 slope at VREF above its knee | K2 = 0 / K2 = 31 | 10 to 17 / 33 to 48 uV/K | 12.82 / 38.65 | 12.65 / 38.24 | 13.00 / 38.90 | drawn |
+| PWL cell 1 slope at VREF above its knee | K1 = 0 / K1 = 31 | 10 to 17 / 33 to 48 uV/K | 13.30 / 45.15 | 13.21 / 44.47 | 13.36 / 45.51 | drawn |
+| PWL cell 2 slope at VREF above its knee | K2 = 0 / K2 = 31 | 10 to 17 / 33 to 48 uV/K | 10.40 / 34.10 | 10.29 / 33.82 | 10.52 / 34.26 | drawn |
 | READY while VDDD rises after VDDA | RST_N tied to VDDD | at most 0.1 V | 0.85 uV | | | drawn |
-| loop after VDDD is lost mid-search | 2 us after analog_ok falls | closed, DAC at code 32 | closed, 32 | | | drawn |
+| loop after VDDD is lost mid-search | 2 us after analog_ok falls | closed, DAC at code 32 | closed, 32 (run build/vl10) | | | drawn |
 | gated up-shifter output | analog_ok low, input high | at most 0.1 V | 1.6 nV | 6 pV | 1.4 uV | schematic |
 | model against transistors | VREF from -40 to 125 C at the trimmed codes | at most 0.5 mV | 0.100 mV | | | model |
 | calibration logic testbench | Icarus, 324 calibrations | no failure | 0 | | | RTL |
@@ -102,12 +105,13 @@ signoff/pending.
 | farthest N+ area from a substrate tie (LU.b) | drawn core | at most 20 um | 11.24 um | | | drawn |
 | wide-line spacing violations | drawn core | none | 0 | | | drawn |
 
-The trim codes of two of the 10 mismatch samples at tt end at a range end, K1 = 31 in sample 10
-and K2 = 0 in sample 8: with the trim switches on the gate rail K1 sits high in its range and K2
-low (doc/failures.md). The comparator's decision error meets its limit on this circuit: at most
-0.234 LSB over the 20 samples at tt. The offset after calibration, which that error feeds, holds in
-each of the 60 mismatch samples, at most 0.280 mV (slow_cold sample 2; doc/design_review.rst, C1,
-and doc/failures.md).
+Over the 10 mismatch samples at tt every trim code stays inside its range, K1 between 15 and 27
+and K2 between 1 and 14. The PWL cells' rectifier mirrors are sized for a knee sigma of 5 mV, and
+each cell's degeneration has its own fixed part and step so that its code range sits on what the
+dice need (doc/failures.md). The comparator's decision error meets its limit, at most 0.234 LSB
+over the 20 samples at tt. The offset after calibration, which that error feeds, holds in each of
+the 60 mismatch samples, at most 0.280 mV (slow_cold sample 2; doc/design_review.rst, C1, and
+doc/failures.md).
 
 ### Supply rejection
 
@@ -173,14 +177,13 @@ clock cases of the design review at tt (doc/design_review.rst), and `make flow` 
 calibration logic through the OpenROAD flow into build/flow. After a sign-off run, `make dice`
 runs 1,000 dice of the Python model with the mismatch that the transistor runs measured
 (build/dice), and `make plots` draws the datasheet's plots from the runs and the dice. `.ci/run` installs what the tests
-need and calls `make test`. On this machine's 8 cores run CI11 took 58.5 minutes: 20 s of
-pytest, 52 minutes of faitrim's spec runs, 5.6 minutes of its planted faults and 15 s for
-npn_array and ota_input. With the project's rows reordered so that the pwl and tc mismatch rows
-came first, runs CI12 and CI13 took 59.2 and 63.9 minutes with the same values: the longest single
-run, review_ramp_clock, then started 48 minutes in and ended the spec runs. The rows are back in
-CI11's order, where the review rows come first among the project's rows; the commit with that order
-(the circuits and benches of CI13) has not had a whole run of its own. About half of run CI11's CPU is the 66 whole-circuit calibration runs, about
-3 minutes each beside the others.
+need and calls `make test`. On this machine's 8 cores run CI14 took 79.7 minutes, over the
+60-minute target: 71 minutes of faitrim's spec runs and 7.7 minutes of its planted faults. Run
+CI11 had taken 58.5 minutes on the circuits before the PWL and model changes, with 52 minutes of
+spec runs. Read from the run folders' file times, a tc run took 6.8 minutes on average in CI14,
+the model bench 14.4 minutes and a decision sample 2.4 minutes. The cause of the longer run has
+not been isolated. About half of the runs' summed time in CI14 is the 66 whole-circuit calibration
+runs, 3.8 minutes each beside the others.
 
 ## Files
 

@@ -99,7 +99,7 @@ up-shifters close the loop on mid code.
 
 From the start of a 1 us VDDA ramp, READY rises after 28.71 us at tt (29.71 us at slow_cold,
 28.71 us at fast_hot), and VREF is then within 0.1 % of its final value (figure below, run
-build/settle2, drawn). The whole circuit runs in ngspice with the FSM in the loop through d_cosim.
+CI14, drawn). The whole circuit runs in ngspice with the FSM in the loop through d_cosim.
 
 ![Power-up with calibration](power_up.png)
 
@@ -119,18 +119,24 @@ VREF to VDDA changes with temperature.
 
 | corner | K0 | K1 | K2 | VREF untrimmed at 27 C | box spread, swept | box spread, predicted |
 |---|---|---|---|---|---|---|
-| tt | 128 | 20 | 7 | 1.1996 V | 0.161 mV | 0.159 mV |
-| slow_cold | 113 | 16 | 1 | 1.2063 V | 0.387 mV | 0.133 mV |
-| fast_hot | 136 | 21 | 6 | 1.1957 V | 0.233 mV | 0.164 mV |
+| tt | 128 | 19 | 14 | 1.1996 V | 0.160 mV | 0.182 mV |
+| slow_cold | 114 | 16 | 2 | 1.2062 V | 0.175 mV | 0.150 mV |
+| fast_hot | 137 | 19 | 11 | 1.1956 V | 0.143 mV | 0.198 mV |
 
 The trim readings and the sweep are DC operating points swept in temperature, and the predicted
 spread is the fit's; the swept one comes from the sweep of the trimmed reference from -40 to
-125 C in 5 K steps (runs build/w_tc_tt and build/w_tc_sf, drawn). Over 10 mismatch samples at tt
-the untrimmed VREF spreads from 1.1707 to 1.2129 V, K0 lands between 101 and 193 of 0 to 255, K1
-between 11 and 31 and K2 between 0 and 15, and the predicted spread is 0.11 to 0.40 mV where the
-sweeps give 0.21 to 0.55 mV (run build/w_tc_tt, drawn). Two samples end at a range end, sample 10
-with K1 = 31 and sample 8 with K2 = 0, so the row of codes at an end is not met: K1 sits high in
-its range and K2 low at every corner.
+125 C in 5 K steps (run CI14, drawn). Over 10 mismatch samples at tt the untrimmed VREF spreads
+from 1.1707 to 1.2130 V, K0 lands between 101 and 193 of 0 to 255, K1 between 15 and 27 and K2
+between 1 and 14 of 0 to 31, and the predicted spread is 0.12 to 0.33 mV where the sweeps give
+0.19 to 0.37 mV (run CI14, drawn). No code sits at an end of its range. K2 sits in the lower half
+of its range, because the dice need cell 2's gentlest slopes and its slope at code 0 is within
+0.3 uV/K of the lower limit of 10 uV/K at slow_cold.
+
+Each PWL cell's degeneration is a fixed part and five binary-weighted segments, set per cell so
+that the code range sits on what the dice need: a 75 kOhm fixed part and a 9.68 kOhm LSB for
+cell 1, 122.3 kOhm and 12.24 kOhm for cell 2. A cell's knee moves with the mismatch of its
+rectifier mirror, whose devices are sized for a knee sigma of 5.0 mV, about 5 K of knee
+temperature (64 instances at tt, code 16 and 45 C, schematic, run build/knee).
 
 ## Electrical characteristics
 
@@ -146,20 +152,20 @@ run of this circuit on a clean clone.
 | parameter | conditions | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|---|
 | VREF, trimmed and calibrated | tt | 1.188 to 1.212 V | 1.1994 V | | | drawn |
-| VREF, trimmed and calibrated | each corner | 1.176 to 1.224 V | 1.1994 V | 1.1982 V | 1.1996 V | drawn |
-| temperature coefficient after trim | box method, -40 to 125 C, used at the VDDA of its trim | at most 15 ppm/C (stretch 8) | 0.81 | 1.96 | 1.18 | drawn |
-| temperature coefficient after trim | 10 mismatch samples | at most 15 ppm/C | 1.05 to 2.80 | | | drawn |
-| trim codes at an end of their range | 10 mismatch samples | none | **2 samples, unmet** (K1 = 31, K2 = 0) | | | drawn |
+| VREF, trimmed and calibrated | each corner | 1.176 to 1.224 V | 1.1994 V | 1.1986 V | 1.2002 V | drawn |
+| temperature coefficient after trim | box method, -40 to 125 C, used at the VDDA of its trim | at most 15 ppm/C (stretch 8) | 0.81 | 0.88 | 0.72 | drawn |
+| temperature coefficient after trim | 10 mismatch samples | at most 15 ppm/C | 0.95 to 1.85 | | | drawn |
+| trim codes at an end of their range | 10 mismatch samples | none | 0 | | | drawn |
 | npn collector-emitter voltage | trimmed, -40 to 125 C | at most 0.6 V | 0.455 V | 0.446 V | 0.465 V | drawn |
 | supply current after calibration | VDDA | at most 100 uA at tt | 47.0 uA | 35.1 uA | 66.1 uA | drawn |
 | time to READY and VREF within 0.1 % | from a 1 us VDDA ramp | at most 40 us | 28.71 us | 29.71 us | 28.71 us | drawn |
 | PSRR | 1 kHz, 5 pF | at least 50 dB | 59.7 dB | 58.0 dB | 61.2 dB | drawn |
 | PSRR | 1 kHz, 5 pF, VDDA 2.7 V and 125 C | at least 50 dB | 59.1 dB | 57.3 dB | 61.0 dB | drawn |
 | phase margin of the loop | 5 pF | at least 55 deg | 82.2 deg | 87.3 deg | 74.7 deg | drawn |
-| phase margin of the loop | 5 pF, K0 = 0 / K0 = 255 | at least 55 deg | 83.8 / 84.9 deg | 89.4 / 89.0 deg | 75.4 / 78.9 deg | drawn |
-| output noise, 0.1 to 10 Hz | .noise estimate | at most 10 uVrms | 7.48 | 6.56 | 8.95 | drawn |
-| VREF after power-up, clock idle | 1 us and 100 us ramps from 0 V | 1.14 to 1.26 V | 1.1996 V | 1.2046 V | 1.1942 V | drawn |
-| highest VREF during power-up | 1 us and 100 us ramps | at most 1.26 V | 1.2051 V | 1.2097 V | 1.1992 V | drawn |
+| phase margin of the loop | 5 pF, K0 = 0 / K0 = 255 | at least 55 deg | 83.9 / 84.9 deg | 89.5 / 89.0 deg | 75.4 / 78.8 deg | drawn |
+| output noise, 0.1 to 10 Hz | .noise estimate | at most 10 uVrms | 7.42 | 6.56 | 8.80 | drawn |
+| VREF after power-up, clock idle | 1 us and 100 us ramps from 0 V | 1.14 to 1.26 V | 1.1996 V | 1.2046 V | 1.1940 V | drawn |
+| highest VREF during power-up | 1 us and 100 us ramps | at most 1.26 V | 1.2051 V | 1.2097 V | 1.1991 V | drawn |
 | highest npn Vce during power-up | 1 us and 100 us ramps | at most 1.4 V | 1.304 V | 1.303 V | 1.151 V | drawn |
 | amplifier offset before calibration | DAC at mid code, sigma of 20 samples | at most 3 mV | 1.39 mV | | | drawn |
 | offset correction, mid code to code 0 | input-referred | at least 10 mV | 11.10 mV | 11.58 mV | 10.93 mV | drawn |
@@ -171,10 +177,10 @@ run of this circuit on a clean clone.
 | comparator decision error | 20 samples, code 32 after a bit at code 0 or 63 | at most 0.3 LSB | 0.234 LSB | | | drawn |
 | trim DAC DNL | 20 samples | at most 0.5 LSB | 0.388 LSB | | | drawn |
 | trim DAC non-monotonic steps | 20 samples | none | 0 | | | drawn |
-| PWL cell 1 slope at VREF above its knee | K1 = 0 / K1 = 31 | 10 to 17 / 33 to 48 uV/K | 12.68 / 38.03 | 12.57 / 37.59 | 12.78 / 38.28 | drawn |
-| PWL cell 2 slope at VREF above its knee | K2 = 0 / K2 = 31 | 10 to 17 / 33 to 48 uV/K | 12.82 / 38.65 | 12.65 / 38.24 | 13.00 / 38.90 | drawn |
+| PWL cell 1 slope at VREF above its knee | K1 = 0 / K1 = 31 | 10 to 17 / 33 to 48 uV/K | 13.30 / 45.15 | 13.21 / 44.47 | 13.36 / 45.51 | drawn |
+| PWL cell 2 slope at VREF above its knee | K2 = 0 / K2 = 31 | 10 to 17 / 33 to 48 uV/K | 10.40 / 34.10 | 10.29 / 33.82 | 10.52 / 34.26 | drawn |
 | READY while VDDD rises after VDDA | RST_N tied to VDDD | at most 0.1 V | 0.85 uV | | | drawn |
-| loop after VDDD is lost mid-search | 2 us after analog_ok falls | closed, DAC at code 32 | closed, 32 | | | drawn |
+| loop after VDDD is lost mid-search | 2 us after analog_ok falls | closed, DAC at code 32 | closed, 32 (run build/vl10) | | | drawn |
 | gated up-shifter output | analog_ok low, input high | at most 0.1 V | 1.6 nV | 6 pV | 1.4 uV | schematic |
 | model against transistors | VREF from -40 to 125 C at the trimmed codes | at most 0.5 mV | 0.100 mV | | | model |
 | calibration logic testbench | Icarus, 324 calibrations | no failure | 0 | | | RTL |
@@ -185,9 +191,10 @@ run of this circuit on a clean clone.
 | farthest N+ area from a substrate tie (LU.b) | drawn core | at most 20 um | 11.24 um | | | drawn |
 | wide-line spacing violations | drawn core | none | 0 | | | drawn |
 
-One row misses its limit: the trim codes of two of the 10 mismatch samples end at a range end
-(Trim, above). The comparator's decision error meets its limit on this circuit, at most
-0.234 LSB over the 20 samples at tt (run CI11, as in run build/dec_now).
+Every row meets its limit. The figures come from run CI14, except the loop after VDDD is lost,
+whose review deck stopped with a timestep too small in that run and ran through with a 10 ns
+step limit in run build/vl10. The comparator's decision error is at most 0.234 LSB over the 20
+samples at tt (run CI14).
 
 ![Trimmed VREF against temperature](vref_temperature.png)
 
@@ -208,12 +215,17 @@ through their gains to VREF. Every parameter comes from block simulations that t
 runs at the same corner, and none is typed in.
 
 At tt the model is within 0.100 mV of the transistor sweep at the trimmed codes from -40 to
-125 C (largest at -5 C, mean 0.064 mV), against a limit of 0.5 mV. Its 0.1 to 10 Hz noise is
-7.14 uVrms, 6.90 uVrms of it from the amplifier, where .noise of the whole circuit gives
-7.48 uVrms. Its curve at the trimmed codes spreads 0.253 mV, the fit that chose the codes
-predicted 0.159 mV, and the transistors give 0.161 mV. The residual offset right after a
-calibration is at most 0.179 mV over a raw offset of plus or minus 10 mV, and 0.4 mV of offset
-would move VREF by 0.31 mV. All from run build/fresh at tt.
+125 C (largest at -5 C, mean 0.063 mV), against a limit of 0.5 mV. Its 0.1 to 10 Hz noise is
+7.14 uVrms, 6.91 uVrms of it from the amplifier, where .noise of the whole circuit gives
+7.42 uVrms. Its curve at the trimmed codes spreads 0.220 mV, the fit that chose the codes
+predicted 0.182 mV, and the transistors give 0.160 mV. The residual offset right after a
+calibration is at most 0.180 mV over a raw offset of plus or minus 10 mV, and 0.4 mV of offset
+would move VREF by 0.31 mV. All from run CI14 at tt.
+
+The resistor block drives the K0 string with the core's string current, as the loop does, and the
+model adds the steps of its bits. Held between two fixed voltages instead, the string's switches
+saw their node voltages move with every segment, and the sum missed R4 at code 127 by 0.4 of a
+code (doc/failures.md).
 
 `make dice` runs 1,000 dice of the model. Each die draws an amplifier offset (sigma 1.392 mV, as
 the offset row measured), bit errors of the trim DAC (scaled to the median worst DNL of the 20
@@ -251,9 +263,10 @@ netgen, and their extracted netlists are the ones the drawn figures above simula
 
 | run | what it is |
 |---|---|
-| CI11 | `.ci/run` on a clean clone of commit b0ea9e7: pytest, then `signoff run` on every configuration, ending SIGNOFF OPEN for faitrim (43 of 44 spec items passed, trim_codes_inside open, four planted faults caught) and SIGNOFF PASS for npn_array and ota_input, in 58.5 minutes on 8 cores. Its report, table and values are kept in build/run_ci11 |
-| CI12 | `.ci/run` on a clean clone of commit 6d2334a, the same circuits with the project's rows reordered: the same verdicts and every value the same as CI11's, in 59.2 minutes. Kept in build/run_ci12 |
-| CI13 | `.ci/run` on a clean clone of commit a7b2d19, rows in CI12's order: the same verdicts and values, in 63.9 minutes. Kept in build/run_ci13 |
+| CI14 | `.ci/run` on a clean clone of commit 3763d2f: pytest, then `signoff run` on every configuration, ending SIGNOFF FAIL for faitrim (42 of 44 spec items passed, vddd_loss_loop and vddd_loss_code gave no figure, four planted faults caught) and SIGNOFF PASS for npn_array and ota_input, in 79.7 minutes on 8 cores |
+| build/vl10 | `signoff sim signoff/faitrim.toml review_vddd_loss --corner tt` with the deck's 10 ns step limit |
+| build/knee | 64 instances of the PWL cell, 16 to a deck over four seeds, at tt and code 16, swept at -40, 45 and 125 C, for each rectifier size |
+| build/tc10_r5_runs, build/tc3_r5_runs | `signoff sim signoff/faitrim.toml tc --corner tt --samples 10` and `--corner slow_cold,fast_hot --samples 0` on commit 3763d2f |
 | build/w_ppl | `signoff sim signoff/faitrim.toml psrr loop pwl`: each row at its corners and settings, PSRR at 2.7 V and 125 C and the loop at K0 = 0 and 255 too |
 | build/w_tc_tt, build/w_tc_sf | `signoff sim signoff/faitrim.toml tc --corner tt` (with its 10 samples) and `--corner slow_cold,fast_hot --samples 0` |
 | build/fresh | `signoff sim signoff/faitrim.toml settle startup noise offset dac shifters model dnl` and the four review benches that have rows. Its startup run at slow_cold with a 1 us ramp stopped in the npn model (the bench has retried such a stop since, build/su_sc), and its settle runs passed their 30-minute time-out beside the other runs (build/settle2) |
@@ -262,7 +275,8 @@ netgen, and their extracted netlists are the ones the drawn figures above simula
 | CI10 | `.ci/run` on a clean clone of commit fc9e310, stopped after 34 minutes; its cal runs of tt samples 1 to 17 and 20 and slow_cold samples 2 and 3 are kept in build/run_ci10_partial |
 | build/cal_sf, build/rel4_sc, build/cmd_cal, build/cal_fh_ends, build/cal_tt_18, build/cal_tt_19 | `signoff sim signoff/faitrim.toml cal` at fast_hot and slow_cold, stopped with fast_hot samples 1 to 18 finished; the cal deck at slow_cold for samples 1 to 3 and both injections (build/rel4_sc, with build/rel3_sc); the cal bench with 9.5 mV injected at tt and at fast_hot; and tt samples 18 and 19, run as the command with their seeds |
 
-Each ran on the circuits of the last commit. The cal runs of run CI10 took a
+CI14, build/vl10, build/knee and the r5 tc runs ran on the PWL cells and model of the last
+commit, and the runs below them on those before (doc/failures.md). The cal runs of run CI10 took a
 relative tolerance of 1e-3 first, which gave the same codes and offsets within 2 nV where both ran,
 and those before run CI11 integrated with gear alone (doc/failures.md).
 

@@ -502,6 +502,14 @@ removing it. A 1 TOhm shunt from every node to ground (`rshunt`, 3 pA at 3 V, fa
 branch current and 8 uV of droop on the held copy of x over a search) gives the inner nodes of
 the npn units a path, and the ramp runs at every corner.
 
+**The VDDD-loss review deck stopped.** With the PWL cells and the K0 reading of commit 3763d2f,
+run CI14 stopped the review deck vddd_loss with a timestep too small at 12.4 us, on the bias
+block's node of1 while VDDD falls, so rows vddd_loss_loop and vddd_loss_code gave no figure and
+the sign-off ended SIGNOFF FAIL. With a 10 ns step limit in place of 20 ns the deck runs through,
+with the loop closed on code 32 (run build/vl10). CI14 also took 79.7 minutes on 8 cores, against
+58.5 minutes for run CI11: its tc runs took 6.8 minutes on average, the model bench 14.4 minutes
+and a decision sample 2.4 minutes (from the run folders' file times). The cause is not isolated.
+
 ## Start-up and calibration sequences
 
 **Stale last-bit decision after a clock pause.** With the clock stopped for 8 us while y
