@@ -236,15 +236,15 @@ knees and slopes are not drawn.
 
 | calibrated at | TC after trim, worst | TC yield (15 ppm/C) | offset after calibration, worst | yield (0.4 mV) | offset over the sweep after it, worst | yield (0.4 mV) |
 |---|---|---|---|---|---|---|
-| -40 C | 3.51 ppm/C | 100 % | 0.210 mV | 100 % | 0.777 mV | 91.1 % |
-| 27 C | 3.39 ppm/C | 100 % | 0.214 mV | 100 % | 0.483 mV | 99.5 % |
-| 125 C | 3.28 ppm/C | 100 % | 0.221 mV | 100 % | 0.629 mV | 94.0 % |
+| -40 C | 3.60 ppm/C | 100 % | 0.210 mV | 100 % | 0.777 mV | 91.1 % |
+| 27 C | 3.49 ppm/C | 100 % | 0.214 mV | 100 % | 0.483 mV | 99.5 % |
+| 125 C | 3.38 ppm/C | 100 % | 0.221 mV | 100 % | 0.629 mV | 94.0 % |
 
 Right after calibration every die is within 0.22 mV. The model lets the offset drift as a
 threshold step of the first stage's load does in the loop, so as a die's temperature moves away
 from where it was calibrated its offset grows, and a part that powers up cold and runs hot can
 carry up to about 0.78 mV (model, 1,000 dice, seed 20261226, from the model parameters and
-sigmas of run build/fresh and the npn array's own sign-off run).
+sigmas of run CI14 and its npn array sign-off).
 
 ![Offset after calibration over the dice](dice_offset.png)
 
@@ -263,7 +263,7 @@ netgen, and their extracted netlists are the ones the drawn figures above simula
 
 | run | what it is |
 |---|---|
-| CI14 | `.ci/run` on a clean clone of commit 3763d2f: pytest, then `signoff run` on every configuration, ending SIGNOFF FAIL for faitrim (42 of 44 spec items passed, vddd_loss_loop and vddd_loss_code gave no figure, four planted faults caught) and SIGNOFF PASS for npn_array and ota_input, in 79.7 minutes on 8 cores |
+| CI14 | `.ci/run` on a clean clone of commit 3763d2f: pytest, then `signoff run` on every configuration, ending SIGNOFF FAIL for faitrim (42 of 44 spec items passed, vddd_loss_loop and vddd_loss_code gave no figure, four planted faults caught) and SIGNOFF PASS for npn_array and ota_input, in 79.7 minutes on 8 cores. Its report, table, values and log are kept in build/run_ci14 |
 | build/vl10 | `signoff sim signoff/faitrim.toml review_vddd_loss --corner tt` with the deck's 10 ns step limit |
 | build/knee | 64 instances of the PWL cell, 16 to a deck over four seeds, at tt and code 16, swept at -40, 45 and 125 C, for each rectifier size |
 | build/tc10_r5_runs, build/tc3_r5_runs | `signoff sim signoff/faitrim.toml tc --corner tt --samples 10` and `--corner slow_cold,fast_hot --samples 0` on commit 3763d2f |
