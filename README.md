@@ -59,7 +59,7 @@ configuration), at the corners of the specification: tt (3.3 V, 27 C), slow_cold
 from its schematic. In that run 42 of faitrim's 44 spec items met their limits and the four
 planted faults were caught, but its verdict was SIGNOFF FAIL: the review deck vddd_loss stopped
 with a timestep too small at 12.4 us, so rows vddd_loss_loop and vddd_loss_code gave no figure.
-The next commit gives that deck a 10 ns step limit, and the deck then runs through with the loop
+Commit 5115f09 gives that deck a 10 ns step limit, and the deck then runs through with the loop
 closed on code 32 (review run build/vl10, `signoff sim signoff/faitrim.toml review_vddd_loss
 --corner tt`); those two figures below come from it. The whole CI has not run on that commit.
 
