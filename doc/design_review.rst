@@ -371,6 +371,12 @@ C1 and C2 went in; the sign-off run covers those benches at slow_cold again.
        passives 4.13 us (run build/cross_latch_ss), fast_hot at 2.7 V 2.69 us (run
        build/cross_latch_fh). The last is the shortest, and a bit's latch clocks come 2 us apart,
        so the watchdog keeps a margin of about a third there
+   * - fast_hot at 2.7 V and both passive crossings, after the PWL changes
+     - pass
+     - PWL slopes 13.28 to 13.36 / 43.56 to 46.36 uV/K (cell 1) and 10.37 to 10.52 / 33.50 to
+       34.54 uV/K (cell 2) at codes 0 / 31 (runs build/crossings_pwl5); loop 73.9 to 86.8 degrees,
+       74.4 to 89.0 degrees at K0 = 0 and 255; start-up 1.194 to 1.206 V, peak 1.213 V, npn Vce at
+       most 1.328 V (runs build/crossings_ls)
    * - 2.7 V and 125 C, tt, ss and ff
      - fail, mended
      - PSRR at 1 kHz 47.6, 47.0 and 48.1 dB, since the K0 switches' gates followed VDDA. With the
