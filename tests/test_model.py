@@ -497,3 +497,19 @@ def test_offset_figures_of_an_ideal_dac():
     assert figures["residual_offset_max_mv"] == pytest.approx(0.17, abs=1e-3)
     assert figures["offset_drift_uv_per_mv"] == pytest.approx(0.0, abs=1e-9)
     assert figures["vref_shift_at_offset_limit_mv"] == pytest.approx(0.3)
+
+
+def test_every_pwl_instance_carries_its_cells_degeneration(monkeypatch):
+    # the two cells' fixed part and LSB are set where each is placed; a copy that drifts would
+    # characterise another cell than the one in the reference
+    import re
+    from pathlib import Path
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    root = Path(__file__).resolve().parent.parent
+    texts = [(root / name).read_text() for name in ("spice/faitrim_analog.spice", "benches/pwl.sp", "benches/bias.sp")]
+    texts.append(blocks.pwl_deck(blocks.first_levels()))
+    product = re.findall(r"(?m)^xpwl([12]) .* pwl (rfix=\S+ rlsb=\S+)$", texts[0])
+    assert [cell for cell, _ in product] == ["1", "2"] and product[0][1] != product[1][1]
+    for text in texts[1:]:
+        assert re.findall(r"(?m)^\s*\"?xpwl([12]) .* pwl (rfix=\S+ rlsb=\S+)\"?,?$", text) == product
