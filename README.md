@@ -61,7 +61,7 @@ planted faults were caught, but its verdict was SIGNOFF FAIL: the review deck vd
 with a timestep too small at 12.4 us, so rows vddd_loss_loop and vddd_loss_code gave no figure.
 Commit 5115f09 gives that deck a 10 ns step limit, and the deck then runs through with the loop
 closed on code 32 (review run build/vl10, `signoff sim signoff/faitrim.toml review_vddd_loss
---corner tt`); those two figures below come from it. The whole CI has not run on that commit.
+--corner tt`); those two figures below come from it. No whole CI run has finished on that commit or a later one.
 
 | parameter | conditions | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|---|
